@@ -1,0 +1,55 @@
+import argparse
+import sys
+
+from .sizes import SizesError
+from .tools import ToolError
+
+DEFAULT_SIZES = "design/ambient_dac/sizes.toml"
+
+
+def _schematic(args):
+    from . import schematic
+    schematic.build(args.sizes, args.out, args.netlist)
+
+
+def _layout(args):
+    from .layout import build
+    build.build(args.sizes, args.out)
+
+
+def _core_steps(args):
+    from . import steps
+    return steps.main(args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="orgel-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("schematic", help="write the xschem schematic of dac_core and netlist it")
+    command.add_argument("--sizes", default=DEFAULT_SIZES)
+    command.add_argument("--out", default="design/ambient_dac/dac_core.sch")
+    command.add_argument("--netlist", default="build/netlist/dac_core.spice")
+    command.set_defaults(run=_schematic)
+
+    command = commands.add_parser("layout", help="draw dac_core with Magic and assemble it with KLayout")
+    command.add_argument("--sizes", default=DEFAULT_SIZES)
+    command.add_argument("--out", default="build/gds/dac_core.gds")
+    command.set_defaults(run=_layout)
+
+    command = commands.add_parser("core-steps", help="per-unit currents of an extracted dac_core at tt, 27 C")
+    from . import steps
+    steps.add_arguments(command)
+    command.set_defaults(run=_core_steps)
+
+    args = parser.parse_args(argv)
+    try:
+        status = args.run(args)
+    except (SizesError, ToolError) as error:
+        print(f"orgel-sizer: {error}", file=sys.stderr)
+        return 1
+    return status or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+"""Connectivity of dac_core, shared by the schematic and the layout writers."""
+
+from dataclasses import dataclass, field
+
+UNITS = 8
+PORTS = (["OUT", "DUMP", "VGF", "REF", "VC"]
+         + [f"ON{k}" for k in range(1, UNITS)]
+         + [f"OFF{k}" for k in range(1, UNITS)]
+         + ["VSS"])
+REFERENCE = "R"
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str                   # nfet or res
+    pins: dict                  # nfet: d g s b, res: p m b
+    params: dict = field(default_factory=dict)
+
+
+def branches():
+    """Units 0 to 7, then the reference branch."""
+    return [str(k) for k in range(UNITS)] + [REFERENCE]
+
+
+def gate_nets(branch):
+    """Output and dump cascode gates of one branch."""
+    if branch == REFERENCE or branch == "0":
+        return "VC", "VSS"
+    return f"ON{branch}", f"OFF{branch}"
+
+
+def output_net(branch):
+    return "REF" if branch == REFERENCE else "OUT"
+
+
+def main_gate_net(branch):
+    return "REF" if branch == REFERENCE else "VGF"
+
+
+def devices(sizes):
+    """Schematic-level devices: a resistor, a main device and two cascodes per branch."""
+    result = []
+    for branch in branches():
+        source, drain = f"S{branch}", f"D{branch}"
+        on_gate, off_gate = gate_nets(branch)
+        result.append(Device(f"R{branch}", "res",
+                             {"p": source, "m": "VSS", "b": "VSS"},
+                             {"w": sizes.resistor.w, "l": sizes.resistor.total_l}))
+        result.append(Device(f"M{branch}", "nfet",
+                             {"d": drain, "g": main_gate_net(branch), "s": source, "b": "VSS"},
+                             {"w": sizes.main.total_w, "l": sizes.main.l, "nf": sizes.main.fingers}))
+        result.append(Device(f"CO{branch}", "nfet",
+                             {"d": output_net(branch), "g": on_gate, "s": drain, "b": "VSS"},
+                             {"w": sizes.cascode.total_w, "l": sizes.cascode.l, "nf": sizes.cascode.fingers}))
+        result.append(Device(f"CD{branch}", "nfet",
+                             {"d": "DUMP", "g": off_gate, "s": drain, "b": "VSS"},
+                             {"w": sizes.cascode.total_w, "l": sizes.cascode.l, "nf": sizes.cascode.fingers}))
+    return result

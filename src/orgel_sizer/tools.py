@@ -1,0 +1,59 @@
+"""Running the EDA tools, and writing outputs so that a failed step leaves nothing behind."""
+
+import contextlib
+import os
+from pathlib import Path
+import shutil
+import subprocess
+import tempfile
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = Path(root) / "sky130A"
+    if not kit.is_dir():
+        raise ToolError(f"the sky130A kit is not under PDK_ROOT ({root})")
+    return kit
+
+
+def require(program):
+    path = shutil.which(program)
+    if path is None:
+        raise ToolError(f"{program} is not on PATH")
+    return path
+
+
+def run(command, cwd, log_name, timeout=600, env=None):
+    """Run one tool in its own folder and keep its output in log_name there."""
+    require(command[0])
+    cwd = Path(cwd)
+    log = cwd / log_name
+    try:
+        result = subprocess.run(command, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=timeout, env=env)
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"{command[0]} did not finish within {timeout} s (see {log})") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-15:])
+        raise ToolError(f"{command[0]} exited with {result.returncode} (log {log}):\n{tail}")
+    return result.stdout + result.stderr
+
+
+@contextlib.contextmanager
+def staged(target):
+    """Yield a scratch file beside target, and move it into place only when the block succeeds."""
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle, scratch = tempfile.mkstemp(prefix="." + target.name + ".", dir=target.parent)
+    os.close(handle)
+    scratch = Path(scratch)
+    try:
+        yield scratch
+        os.replace(scratch, target)
+    finally:
+        scratch.unlink(missing_ok=True)
