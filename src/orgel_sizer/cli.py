@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from . import steps
 from .sizes import SizesError
 from .tools import ToolError
 
@@ -18,7 +19,6 @@ def _layout(args):
 
 
 def _core_steps(args):
-    from . import steps
     return steps.main(args)
 
 
@@ -38,7 +38,6 @@ def main(argv=None):
     command.set_defaults(run=_layout)
 
     command = commands.add_parser("core-steps", help="per-unit currents of an extracted dac_core at tt, 27 C")
-    from . import steps
     steps.add_arguments(command)
     command.set_defaults(run=_core_steps)
 

@@ -39,14 +39,18 @@ def main_gate_net(branch):
 
 
 def devices(sizes):
-    """Schematic-level devices: a resistor, a main device and two cascodes per branch."""
+    """Schematic-level devices: a segmented resistor, a main device and two cascodes per branch."""
     result = []
     for branch in branches():
         source, drain = f"S{branch}", f"D{branch}"
         on_gate, off_gate = gate_nets(branch)
-        result.append(Device(f"R{branch}", "res",
-                             {"p": source, "m": "VSS", "b": "VSS"},
-                             {"w": sizes.resistor.w, "l": sizes.resistor.total_l}))
+        # The resistor is drawn as separate straight segments in series, and the schematic shows each.
+        segments = sizes.resistor.segments
+        nodes = ["VSS"] + [f"R{branch}N{i}" for i in range(1, segments)] + [source]
+        for i in range(segments):
+            result.append(Device(f"R{branch}_{i}", "res",
+                                 {"p": nodes[i + 1], "m": nodes[i], "b": "VSS"},
+                                 {"w": sizes.resistor.w, "l": sizes.resistor.segment_l}))
         result.append(Device(f"M{branch}", "nfet",
                              {"d": drain, "g": main_gate_net(branch), "s": source, "b": "VSS"},
                              {"w": sizes.main.total_w, "l": sizes.main.l, "nf": sizes.main.fingers}))

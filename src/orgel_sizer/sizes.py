@@ -9,8 +9,6 @@ NFET_L_MIN = 0.15
 NFET_L_MAX = 20.0       # last nfet_01v8 bin of the combined models
 NFET_W_MIN = 0.42
 RES_HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-RES_HIGH_PO_RSH = 319.8     # ohm per square, from the kit's Magic generator
-RES_HIGH_PO_TERM = 194.82   # ohm per end, from the same
 
 
 class SizesError(ValueError):
@@ -41,9 +39,6 @@ class Resistor:
     @property
     def total_l(self):
         return self.segment_l * self.segments
-
-    def nominal_ohm(self):
-        return RES_HIGH_PO_RSH * self.total_l / self.w + 2 * RES_HIGH_PO_TERM
 
 
 @dataclass(frozen=True)

@@ -54,6 +54,7 @@ def staged(target):
     scratch = Path(scratch)
     try:
         yield scratch
+        scratch.chmod(0o644)        # mkstemp leaves 0600
         os.replace(scratch, target)
     finally:
         scratch.unlink(missing_ok=True)

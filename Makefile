@@ -1,0 +1,52 @@
+# orgel-sizer: dac_core from sizes.toml to sign-off
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIZER := $(PYTHON) -m orgel_sizer.cli
+SIZES := design/ambient_dac/sizes.toml
+SIGNOFF_CONFIG := signoff/ambient_dac.toml
+
+SOURCES := $(wildcard src/orgel_sizer/*.py src/orgel_sizer/layout/*.py)
+
+.PHONY: all venv schematic layout test signoff core-steps lock clean
+
+all: build/netlist/dac_core.spice build/gds/dac_core.gds
+
+# PYTHON ENVIRONMENT
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/installed
+
+# VIEWS
+build/netlist/dac_core.spice: $(SIZES) $(SOURCES) $(VENV)/installed
+	$(SIZER) schematic --sizes $(SIZES)
+
+build/gds/dac_core.gds: $(SIZES) $(SOURCES) $(VENV)/installed
+	$(SIZER) layout --sizes $(SIZES) --out $@
+
+schematic: build/netlist/dac_core.spice
+layout: build/gds/dac_core.gds
+
+# CHECKS
+test: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+
+build/extracted/dac_core.spice: build/netlist/dac_core.spice build/gds/dac_core.gds
+	signoff extract $(SIGNOFF_CONFIG) dac_core
+
+core-steps: build/extracted/dac_core.spice
+	$(SIZER) core-steps --netlist $<
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,343 @@
+===========================
+dac_core of the ambient DAC
+===========================
+
+dac_core is the analog core of the ambient-light cancellation DAC. It contains the eight current units and the
+reference branch, all drawn from one set of sizes. The decoder, the cascode drivers, the gate-line filter, the
+FAST_START switch and the branch that derives VC from IREF belong to the whole block and are not part of dac_core.
+
+
+Circuit
+=======
+
+Units
+-----
+
+Every unit is a degenerated NMOS current source. A res_high_po resistor runs from VSS to the source of the main
+device (nfet_01v8), and two cascodes (nfet_01v8) sit on the drain of the main device. The output cascode leads to
+OUT and the dump cascode leads to DUMP. The main device conducts at every code, and the cascodes only choose where
+its current goes.
+
+The cascode gates of a unit are driven in antiphase between VC (on) and VSS (off). Unit 0 has its output cascode
+gate tied to VC and its dump cascode gate tied to VSS, so it always feeds OUT. Units 1 to 7 are steered by ON1 to
+ON7 and OFF1 to OFF7. The body of every transistor and the substrate terminal of every resistor are on VSS.
+
+Reference branch
+----------------
+
+The reference branch is a ninth unit whose main device is diode-connected through its output cascode. REF is both
+the gate of the main device and the drain of the output cascode, so the 1 uA fed into REF sets the gate voltage at
+which one unit carries 1 uA with its drain held by a cascode. The dump cascode of the branch is kept off (gate on
+VSS), so the branch contains the same devices as a unit. In the whole block REF reaches VGF through the gate-line
+filter.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - OUT
+     - out
+     - DAC output. Sinks the current of unit 0 and of every unit k whose ONk is at VC.
+   * - DUMP
+     - out
+     - Takes the current of every unit steered away from OUT. Tied to VDD in the block.
+   * - VGF
+     - in
+     - Gate line of the eight unit main devices, driven from REF through the filter.
+   * - REF
+     - in
+     - Reference input (1 uA). Gate of the reference main device and drain of its output cascode.
+   * - VC
+     - in
+     - Cascode bias. Gate of the output cascode of unit 0 and of the reference branch, and the on level of ONk
+       and OFFk.
+   * - ON1 to ON7
+     - in
+     - Output cascode gates of units 1 to 7. VC steers the unit to OUT and VSS blocks that path.
+   * - OFF1 to OFF7
+     - in
+     - Dump cascode gates of units 1 to 7, driven in antiphase to ONk.
+   * - VSS
+     - supply
+     - Ground, lower end of every resistor, body of every device.
+
+
+Sizes
+=====
+
+The sizes below are the start point of dac_core. They are kept in sizes.toml, which is written by hand until the
+sizer writes it, and both the schematic and the layout read them from there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Device
+     - Size
+     - Drawn as
+   * - Main device (nfet_01v8)
+     - W/L = 80/16 um
+     - Four fingers of 20 um in two halves of two fingers, placed point-symmetric about the array centre
+   * - Output and dump cascodes (nfet_01v8)
+     - W/L = 40/2 um
+     - Four fingers of 10 um
+   * - Degeneration (res_high_po_0p35)
+     - 0.35 um by 160 um
+     - Eight segments of 20 um, four beside each half of the main device
+   * - Cascode bias VC
+     - 0.8 V
+     - A source in the testbenches of dac_core
+   * - Reference current
+     - 1 uA
+     -
+
+The sizes reader puts the resistor at about 146.6 kOhm. It uses the sheet and end resistance of the Magic
+generator of the PDK (319.8 ohm/sq over 457 squares, plus two ends of 194.82 ohm). The SPICE model of the PDK gives
+a higher value, as the next sections show.
+
+
+Operating point by hand
+=======================
+
+We work out the operating point of one unit at tt, 27 C and 1 uA, with VC = 0.8 V. The equations are the usual
+EKV forms for a long device::
+
+   n       = 1 + gamma / (2 sqrt(2 phiF + VSB))
+   IS      = 2 n mu Cox UT^2 W/L,   IC = ID / IS
+   gm/ID   = 2 / (n UT (1 + sqrt(1 + 4 IC)))
+   VT(VSB) = VT0 + gamma (sqrt(2 phiF + VSB) - sqrt(2 phiF))
+   VGS     = VT(VSB) + 2 n UT ln(exp(sqrt(IC)) - 1)
+   VDSsat  = 2 UT sqrt(IC + 1/4) + 3 UT
+
+Assumptions
+-----------
+
+- UT = 25.86 mV at 300.15 K, and Cox = 8.33 fF/um2 from the oxide thickness of the models (4.148 nm).
+- The main device falls in the nfet_01v8 bin for L from 8 um to 20 um. From that bin we take mu = 319 cm2/Vs (u0),
+  VT0 = 0.522 V (vth0 of 0.519 V at 30 C, the reference temperature of the bin, moved to 27 C by its kt1) and
+  gamma = 0.541 V^0.5 (k1). The channel doping of the bin (1.7e17 cm^-3) gives 2 phiF = 0.861 V.
+- The 2 um cascode falls in the bin for L from 1 um to 2 um, because the boundary sits exactly at 2 um (ngspice
+  reports the same bin). With the length terms of that bin, mu = 299 cm2/Vs, VT0 = 0.535 V and gamma = 0.550 V^0.5.
+- The slope factor comes from the body factor alone. Mobility degradation, the subthreshold parameter of the model
+  (nfactor) and short-channel terms are left out.
+- The resistor is taken at the nominal 146.6 kOhm of the sizes. A second case uses the 166.9 kOhm of the SPICE
+  model, worked out below.
+
+Steps
+-----
+
+1. Resistor drop. VR = 1 uA x 146.6 kOhm = 146.6 mV. This is also the source-to-body voltage VSB of the main
+   device.
+2. Inversion coefficient. n = 1 + 0.541 / (2 sqrt(0.861 + 0.147)) = 1.27. With mu Cox = 265 uA/V2 and W/L = 5,
+   IS = 2 x 1.27 x 265 uA/V2 x (25.86 mV)^2 x 5 = 2.25 uA, so IC = 0.44. The main device sits on the weak side of
+   moderate inversion.
+3. Transconductance. gm/ID = 2 / (1.27 x 25.86 mV x (1 + sqrt(2.78))) = 22.9 /V, so gm = 22.9 uS. The EKV form
+   (1 - exp(-sqrt(IC))) / (n UT sqrt(IC)) gives 22.2 /V.
+4. Gate voltage. VT(VSB) = 0.522 + 0.541 (sqrt(1.008) - sqrt(0.861)) = 0.563 V. The term in IC lowers VGS by 3.6 mV,
+   so VGS = 0.560 V and VGF = VR + VGS = 0.706 V.
+5. Degeneration. gm R = 22.9 uS x 146.6 kOhm = 3.35. The gate-referred noise and VT mismatch of the main device
+   reach the output current divided by 1 + gm R = 4.35. Because the body is on VSS, the source also sees gmb, and
+   the factor becomes 1 + n gm R = 5.25.
+6. Drain of the main device. The cascode carries the same 1 uA at W/L = 20 with its source at VD. Iterating
+   VD = VC - VGS,c gives n = 1.26, IS = 8.4 uA, IC = 0.12, VT(VSB) = 0.605 V and VGS,c = 0.548 V, so
+   VD = 0.800 - 0.548 = 0.253 V.
+7. Saturation of the main device. VDS = 0.253 - 0.147 = 0.106 V, against a saturation voltage of
+   2 UT sqrt(0.69) + 3 UT = 121 mV. By this criterion the main device is 15 mV short of saturation even with OUT
+   at 0.9 V.
+8. Compliance at OUT = 0.3 V. The output cascode (IC = 0.12) needs about 109 mV across it, so the lowest OUT with
+   both devices saturated is 0.253 + 0.109 = 0.362 V. At OUT = 0.3 V the cascode has only 47 mV.
+
+By the hand calculation, therefore, 0.3 V is not reached with the start sizes and VC = 0.8 V. The simulation
+below shows how much current this actually costs.
+
+The degeneration resistor in the SPICE model
+--------------------------------------------
+
+Every res_high_po instance in the SPICE model has a body of 325 ohm/sq over an effective width of 0.326 um (the
+drawn 0.35 um less a narrow-width correction) and an effective length of l + 0.247 um, in series with a head of
+718 ohm. A 20 um segment is therefore 20.86 kOhm at 27 C (tc1 of the body is 0.514e-3 per K from 30 C), and eight
+segments in series give 166.9 kOhm. A single 160 um device gives 160.2 kOhm, because it carries one head instead
+of eight. The layout draws eight separate segments, so if each is extracted as a device of its own, the
+extracted core carries the 166.9 kOhm. A schematic that writes one 160 um device sits 4 % below it, and the
+nominal of the sizes sits 12 % below it.
+
+
+Hand calculation against ngspice .op
+====================================
+
+The run is one scratch deck (unit_op.spice, kept outside the repository), started as ``ngspice -b unit_op.spice``
+with ngspice 45 at tt and 27 C. It loads the PDK with ``.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+tt`` and sets ``.option num_threads=1`` and ``.temp 27``. The deck contains:
+
+- The reference branch, fed with 1 uA from a 1.8 V supply into REF, with the main gate and the output cascode
+  drain both on REF.
+- One unit whose main gate is on REF (no filter) and whose output cascode drain is held at 0.9 V by a voltage
+  source on OUT. This unit is the one reported below.
+- Two lone resistors fed with 1 uA, one as eight segments and one as a single 160 um device.
+
+Both cascodes have their gate at VC = 0.8 V, and the dump cascodes are left out because they are off. The main
+devices are sky130_fd_pr__nfet_01v8 with W = 80, L = 16, nf = 4, and the cascodes have W = 40, L = 2, nf = 4. Each
+degeneration resistor is eight sky130_fd_pr__res_high_po_0p35 instances with l = 20 in series. That subcircuit
+takes only l and mult, since its width is fixed at 0.35 um. The deck prints the operating point of the unit and
+then sweeps OUT from 0.1 V to 1.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Hand, 146.6 kOhm
+     - Hand, 166.9 kOhm
+     - ngspice .op
+   * - Resistor (kOhm)
+     - 146.6
+     - 166.9
+     - 166.9
+   * - Resistor drop, V(source) (mV)
+     - 146.6
+     - 166.9
+     - 166.9
+   * - Slope factor n (ngspice, 1 + gmb/gm)
+     - 1.27
+     - 1.27
+     - 1.23
+   * - gm/ID of the main device (1/V)
+     - 22.9
+     - 22.9
+     - 22.1
+   * - gm of the main device (uS)
+     - 22.9
+     - 22.9
+     - 22.1
+   * - VT at the operating VSB (V)
+     - 0.563
+     - 0.569
+     - 0.567
+   * - VGS of the main device (V)
+     - 0.560
+     - 0.565
+     - 0.566
+   * - VGF (V)
+     - 0.706
+     - 0.732
+     - 0.733
+   * - gm R
+     - 3.35
+     - 3.82
+     - 3.69
+   * - 1 + (gm + gmb) R
+     - 5.25
+     - 5.84
+     - 5.54
+   * - VGS of the cascode (V)
+     - 0.548
+     - 0.548
+     - 0.547
+   * - gm/ID of the cascode (1/V)
+     - 27.7
+     - 27.7
+     - 24.3
+   * - Main drain, V(drain) (V)
+     - 0.253
+     - 0.253
+     - 0.253
+   * - VDS of the main device (mV)
+     - 106
+     - 86
+     - 85.7
+   * - Saturation voltage of the main device (mV)
+     - 121
+     - 121
+     - 58.5 (vdsat)
+   * - Unit current at OUT = 0.9 V (uA)
+     - 1
+     - 1
+     - 1.0003
+
+The resistor accounts for most of the gap between the nominal hand calculation and ngspice. With the value of the
+model the hand figure for VGF lands within 1.2 mV of ngspice and the drain within 0.1 mV. The measured gm/ID of the
+main device is 3.5 % below the hand value, and its body factor is lower than the hand slope factor. The cascode is
+further off (24.3 against 27.7 /V), most likely because the hand calculation ignores the subthreshold slope of the
+model, and the cascode sits deeper in weak inversion where that slope matters most. The two saturation voltages
+differ by definition. BSIM4 reports vdsat from its effective gate drive (about 2 UT plus the overdrive for a long
+device), while the hand figure adds the few UT that a device in weak or moderate inversion needs before its current
+flattens. The unit current at OUT = 0.9 V is 0.03 % above the reference because the two cascode drains sit at
+different voltages (0.9 V against 0.733 V).
+
+Compliance of one unit
+----------------------
+
+The sweep of the same run holds VGF with the reference branch and moves OUT alone. The unit current at
+OUT = 0.3 V is 0.22 % below its value at 0.9 V, and from 0.3 V to 1.5 V it moves by 0.30 %. Between OUT = 0.3 V
+and 0.9 V the main drain moves from 0.245 V to 0.253 V, so the cascode in its linear region still shields the
+main device well. The current stays within 1 % of its value at 0.9 V down to OUT = 0.255 V. Every unit sees the
+same OUT and VGF, so the fractional change of one unit is, to first order, the change of the full-scale current
+that the compliance row judges (the VSS wiring left out).
+
+We also ran the same deck at -20 C and 85 C (unit_op_t-20.spice and unit_op_t85.spice, which differ from
+unit_op.spice only in ``.temp`` and the name of the sweep file), again at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 12 16
+
+   * - Temperature
+     - VGF (V)
+     - V(source) (mV)
+     - V(drain) (V)
+     - VDS of the main device (mV)
+     - gm/ID (1/V)
+     - Change from OUT = 0.3 V to 1.5 V (%)
+   * - -20 C
+     - 0.769
+     - 163.6
+     - 0.216
+     - 52
+     - 23.9
+     - 0.68
+   * - 27 C
+     - 0.733
+     - 166.9
+     - 0.253
+     - 86
+     - 22.1
+     - 0.30
+   * - 85 C
+     - 0.696
+     - 172.3
+     - 0.297
+     - 125
+     - 19.3
+     - 0.38
+
+With the start sizes, 0.3 V is reached at tt in the sense of the compliance row (0.30 % at 27 C and 0.68 % at
+-20 C against the 1 % limit), but not with the saturation margin that the hand calculation asks for. In the cold
+the cascode VGS rises and leaves the main device only 52 mV of VDS. The compliance row is hardest at ss with high
+passives and -20 C, where the resistor drop is about 1.15 times nominal and both thresholds are higher, and we
+have not run that corner. The start sizes therefore do not show that the row is met. The plan ("Ambient-light
+cancellation DAC and its sizer", section "Budgets", "Compliance") expects a window of only about 15 mV in resistor
+drop with 80/16 and 40/2 at 85 C, and the sizer, which is not built yet, will move the operating point.
+
+
+First run of the extracted core
+===============================
+
+The table of this section is added when the layout of dac_core is extracted.
+
+
+Layout
+======
+
+This section is written when the layout of dac_core is complete.
+
+
+Sign-off
+========
+
+This section is written when dac_core has been through sign-off.

@@ -1,0 +1,57 @@
+# orgel-sizer
+
+orgel-sizer sizes current-steering DACs on SKY130 (sky130_fd_pr nfet_01v8 and pfet_01v8 at 1.8 V), writes
+their schematic and layout, and proves its predictions in ngspice. Its first block is the 3-bit
+ambient-light cancellation DAC of a PPG read channel, which sinks (code + 1) x 1 uA.
+
+The project now holds `dac_core`: the eight steered units and the reference branch of that DAC, written
+from `design/ambient_dac/sizes.toml` into an xschem schematic and a layout (Magic draws the devices,
+klayout.db places and wires them).
+
+## Commands
+
+Both commands run on a fresh machine of this kind. They create a Python virtual environment in `.venv`
+and install the package with its test requirements into it.
+
+| Purpose | Command |
+|---|---|
+| Main job: build dac_core from sizes.toml and sign it off | `make signoff` |
+| Tests: build every netlist and layout from source, then run pytest | `make test` |
+
+Other targets: `make` builds `build/netlist/dac_core.spice` and `build/gds/dac_core.gds`, `make core-steps`
+extracts the layout and prints the current of every unit at tt, 27 C, and `make lock` copies the locked
+specification from the shared folder. CI runs `.ci/run`, which calls `make test`, prints `signoff/pending`
+whole and then runs `signoff run signoff/ambient_dac.toml`.
+
+## Sign-off
+
+The project's sign-off is `signoff`, a command of this machine. It runs the kit's DRC (KLayout deck and
+Magic's full rules), LVS with Magic and netgen, extraction, and the benches of the specification. Only a
+last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed
+in `signoff/pending`, which holds every row, cell and fault of the specification not met or built yet.
+
+## Tools
+
+| Tool | Version found | Use |
+|---|---|---|
+| ngspice | 45 | every simulation, one thread a run |
+| xschem | 3.4.7 | schematic and its netlist |
+| Magic | 8.3.629 | device generators of sky130A |
+| KLayout | 0.30.8 (Python module 0.30.12 from PyPI in the venv) | layout assembly and inspection |
+| netgen | 1.5.321 | LVS inside signoff |
+| OpenVAF | OpenVAF-reloaded (the nearest relative of OpenVAF on this machine) | Verilog-A model, not used yet |
+| signoff | 1.6c | sign-off |
+
+The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`). Simulations load
+`libs.tech/combined/sky130.lib.spice`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| src/orgel_sizer/ | the tool: sizes reader, schematic writer, layout writer, checks |
+| design/ambient_dac/ | sizes.toml and the generated xschem schematic |
+| signoff/ | ambient_dac.toml, the locked ambient_dac.limits.toml, pending |
+| doc/ | design notes and the design review table |
+| tests/ | pytest; tests/cases/ holds inputs we write |
+| build/ | everything generated, never committed |
