@@ -97,9 +97,9 @@ sizer writes it, and both the schematic and the layout read them from there.
      - 1 uA
      -
 
-The sizes reader puts the resistor at about 146.6 kOhm. It uses the sheet and end resistance of the Magic
-generator of the PDK (319.8 ohm/sq over 457 squares, plus two ends of 194.82 ohm). The SPICE model of the PDK gives
-a higher value, as the next sections show.
+The hand calculation starts from the sheet and end resistance that the Magic generator of the PDK uses
+(319.8 ohm/sq over 457 squares, plus two ends of 194.82 ohm), which gives 146.6 kOhm. The SPICE model of the PDK
+gives a higher value, as the next sections show.
 
 
 Operating point by hand
@@ -163,9 +163,9 @@ Every res_high_po instance in the SPICE model has a body of 325 ohm/sq over an e
 drawn 0.35 um less a narrow-width correction) and an effective length of l + 0.247 um, in series with a head of
 718 ohm. A 20 um segment is therefore 20.86 kOhm at 27 C (tc1 of the body is 0.514e-3 per K from 30 C), and eight
 segments in series give 166.9 kOhm. A single 160 um device gives 160.2 kOhm, because it carries one head instead
-of eight. The layout draws eight separate segments, so if each is extracted as a device of its own, the
-extracted core carries the 166.9 kOhm. A schematic that writes one 160 um device sits 4 % below it, and the
-nominal of the sizes sits 12 % below it.
+of eight. The layout draws eight separate straight segments joined in metal, and the schematic carries the same
+eight segments in series, so the schematic, the extracted core and the run below all hold the 166.9 kOhm. The
+nominal of the generator sits 12 % below it.
 
 
 Hand calculation against ngspice .op
@@ -325,19 +325,188 @@ cancellation DAC and its sizer", section "Budgets", "Compliance") expects a wind
 drop with 80/16 and 40/2 at 85 C, and the sizer, which is not built yet, will move the operating point.
 
 
-First run of the extracted core
-===============================
-
-The table of this section is added when the layout of dac_core is extracted.
-
-
 Layout
 ======
 
-This section is written when the layout of dac_core is complete.
+``orgel-sizer layout`` (``make layout``) writes a Magic Tcl script that draws four device cells with the sky130A
+generators, one Magic run in batch, and then places and wires them with klayout.db into
+``build/gds/dac_core.gds``. Every size comes from sizes.toml, and the assembly reads the positions of contacts and
+terminals from the generated cells, so a new set of sizes needs no change to the script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Cell
+     - Generator and parameters
+     - Use
+   * - dac_main_half
+     - nfet_01v8, w 20, l 16, nf 2
+     - Half of a main device, 18 placed
+   * - dac_res_half
+     - res_high_po_0p35, l 20, nx 4
+     - Four straight segments, joined in series by met1 jumpers, 18 placed
+   * - dac_cascode
+     - nfet_01v8, w 10, l 2, nf 4, no bottom gate contacts
+     - Output and dump cascodes, 18 placed
+   * - dac_dummy
+     - nfet_01v8, w 20, l 16, nf 1
+     - One finger at each end of each row, gate, source and drain on VSS
+
+The resistor segments are drawn straight rather than as the generator's snake. The snake extracts at
+L = 152.46 um for a drawn 160 um, because its contact heads are not counted as body, and LVS then disagrees with
+the schematic. Straight segments extract at exactly their drawn length.
+
+Floorplan
+---------
+
+The main devices and resistors form two rows of nine columns, 39.28 um apart. Each column holds one half of a
+unit, with its four resistor segments beside the main device. The top row carries, from left to right, units
+7, 5, 3, 1, the reference, 0, 2, 4 and 6, and the bottom row the same order reversed. Every unit therefore has
+one half at column c of the top row and the other at column 8 - c of the bottom row, and the centroids of its
+two main halves and of its two resistor halves fall on the centres of those arrays. The reference has both halves
+in the centre column. The cascodes of each branch sit below the column of its top-row half, with the output and
+dump cascode side by side.
+
+Wiring
+------
+
+- met1: device contacts, gate bridges, the gate bus VGF between the rows, resistor jumpers, drain straps of the
+  cascodes, and the VSS line in the channel above the cascodes.
+- met2: tracks over the bottom row (one for the drain, the source and the resistor midpoint of each unit, 24 in
+  all, plus two for the reference), the source line of each cascode pair, and the OUT and DUMP buses.
+- met3: one vertical line per net from each top-row half down to its track, and for the drains on down to the
+  cascodes. REF rises from the reference's output cascode to the gates of the reference halves.
+
+Each output cascode joins its two drain contacts in a met1 strap, and that strap reaches the OUT bus through one
+via1 and nothing else, so that removing that via removes exactly one unit. We checked this once on a copy of the
+GDS with the one via1 under the output cascode of unit 3 deleted: ``signoff extract`` on that copy refused the
+match because one net of the layout holds a single nfet_01v8 source/drain that the schematic puts on OUT. The reference's gates sit on a piece of
+the gate bus of their own, and the two halves of VGF are joined over it in met2.
+
+Substrate and dummies
+---------------------
+
+A p+ tap ring (0.6 um, licon, li, mcon and met1) surrounds the cell 2 um from the outermost devices and is VSS.
+The first DRC run failed LU.2 (every n-diffusion within 15 um of a p-tap) at 148 places, so two tap strips of
+0.5 um run across the whole cell, one under the gate bus between the rows (joined to the ring in li) and one in
+the channel under the VSS line. Each row ends in a one-finger dummy at both sides, covered by a met1 plate that
+ties its gate, source and drain to the ring.
+
+Area
+----
+
+The cell measures 393.83 um by 73.78 um, 29,057 um2. Of that, the main halves take 12,472 um2, the resistor
+halves 1,662 um2, the cascodes 1,850 um2 and the dummies 1,408 um2 (bounding boxes of the placed cells). This
+first floorplan is larger than the 20,000 um2 that the whole block may take. The row height follows the straight
+resistor segments (24.56 um against 20.92 um for a main half), and the cascode row uses about half of its length.
+The area row stays open until the whole block is laid out.
+
+
+First run of the extracted core
+===============================
+
+``make core-steps`` extracts the layout with ``signoff extract signoff/ambient_dac.toml dac_core`` (Magic,
+capacitance only) and runs ``orgel-sizer core-steps`` on ``build/extracted/dac_core.spice``. The deck is one
+ngspice run at tt and 27 C with one thread. VC is an ideal 0.8 V source, 1 uA flows from a 1.8 V node into REF,
+VGF is tied to REF through a 0 V source, OUT is held at 0.9 V and DUMP at 1.8 V. Units 1 to 7 are steered to OUT
+one after another. No mismatch is simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 18 16
+
+   * - Code
+     - I(OUT) (uA)
+     - Step (uA)
+     - Step error (%)
+     - I(DUMP) (uA)
+     - Sum (uA)
+   * - 0
+     - 1.00028
+     - 1.00028
+     - +0.03
+     - 7.01029
+     - 8.01057
+   * - 1
+     - 2.00053
+     - 1.00025
+     - +0.02
+     - 6.00883
+     - 8.00936
+   * - 2
+     - 3.00078
+     - 1.00025
+     - +0.02
+     - 5.00737
+     - 8.00815
+   * - 3
+     - 4.00103
+     - 1.00025
+     - +0.03
+     - 4.00591
+     - 8.00694
+   * - 4
+     - 5.00129
+     - 1.00026
+     - +0.03
+     - 3.00445
+     - 8.00574
+   * - 5
+     - 6.00154
+     - 1.00025
+     - +0.03
+     - 2.00299
+     - 8.00453
+   * - 6
+     - 7.00179
+     - 1.00025
+     - +0.02
+     - 1.00153
+     - 8.00332
+   * - 7
+     - 8.00204
+     - 1.00025
+     - +0.02
+     - 0.00006
+     - 8.00210
+
+Every step lies within 0.03 % of 1 uA, well inside the 5 % expected, and no step is a miss. The steps are equal
+because the run holds no mismatch, and the extracted capacitance does not enter a DC run. I(OUT) + I(DUMP) falls
+by 8.5 nA from code 0 to code 7 because a unit steered to DUMP sees 1.8 V on its cascode drain instead of 0.9 V.
+The same run on the schematic netlist gives steps of 1.00025 to 1.00026 uA.
 
 
 Sign-off
 ========
 
-This section is written when dac_core has been through sign-off.
+``signoff run signoff/ambient_dac.toml`` judges dac_core and the specification rows of the whole block. On this
+machine (8 cores) the run ends with ``SIGNOFF OPEN`` in 8.1 s, and in 8.8 s when held to two cores with taskset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Check
+     - Result
+     - What it says
+   * - drc
+     - pass
+     - No violation in the KLayout deck of the PDK or in Magic's full rules. Antenna and density rules are not
+       run by signoff for this cell.
+   * - lvs
+     - pass
+     - 99 devices and 20 ports match, in the port order of the configuration.
+   * - pex
+     - pass
+     - 1,399 fF of wiring capacitance, no wire resistance (parasitics "c").
+   * - lock
+     - pass
+     - The limits and the pending list agree with the locked copies.
+   * - spec
+     - open
+     - Every binding row belongs to the whole block, whose benches and layout do not exist yet. Each is listed in
+       signoff/pending.
+   * - lef, rebuilt, goals, faults
+     - N/A
+     - No LEF, no rebuilt view, no goal and no fault is configured yet.

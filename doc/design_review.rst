@@ -148,9 +148,14 @@ Cases from a second review
 A second review of the plan was filed as an issue. Its cases were found by reading the plan only, and neither that
 review nor the project has simulated them.
 
-The static part of case 1 can be set against our operating-point runs of one unit of dac_core at tt ("dac_core of
-the ambient DAC", section "Compliance of one unit"). There VGF falls from 0.769 V at -20 C to 0.696 V at 85 C, about
--0.7 mV/K, close to the figure of the case. The slow recovery of the gain has not been simulated.
+The static part of case 1 was run once on the extracted dac_core (``build/extracted/dac_core.spice``) at tt in a
+scratch deck that holds the same sources as ``orgel-sizer core-steps`` at code 7. Settled at 10 C, REF (and with
+it VGF) sits at 0.74523 V, and settled at 30 C at 0.73113 V, so the reference gate moves by -0.70 mV/K. With the
+circuit at 30 C and VGF held at its 10 C value, I(OUT) reads 8.425 uA against 8.002 uA settled, a full-scale error
+of +5.3 %. A 1.07 mV step of VGF at 30 C moves I(OUT) by 32 nA, so the transconductance from VGF to the output is
+about 30 uS, lower than the 47 uS of the case because the units are degenerated more strongly. The case therefore
+holds for the start sizes, with +5.3 % instead of 9 %, against the 3 % limit. How long the error lasts depends on
+the filter, which does not exist yet, so the recovery has not been simulated.
 
 .. list-table::
    :header-rows: 1

@@ -98,3 +98,10 @@ def test_schematic_devices_step_by_one_unit(tmp_path):
     assert not [s for s in judged if s.miss]
     assert all(r.sum_ua == pytest.approx(8 * unit, rel=0.01) for r in readings)
     assert (tmp_path / "run" / steps.TABLE).read_text().count("\n") == 9
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    netlist = schematic_netlist(tmp_path / "dac_core.spice")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ToolError, match="ngspice is not on PATH"):
+        steps.measure(SIZES, netlist, tmp_path / "run")

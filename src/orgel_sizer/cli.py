@@ -30,20 +30,20 @@ def main(argv=None):
     command.add_argument("--sizes", default=DEFAULT_SIZES)
     command.add_argument("--out", default="design/ambient_dac/dac_core.sch")
     command.add_argument("--netlist", default="build/netlist/dac_core.spice")
-    command.set_defaults(run=_schematic)
+    command.set_defaults(handler=_schematic)
 
     command = commands.add_parser("layout", help="draw dac_core with Magic and assemble it with KLayout")
     command.add_argument("--sizes", default=DEFAULT_SIZES)
     command.add_argument("--out", default="build/gds/dac_core.gds")
-    command.set_defaults(run=_layout)
+    command.set_defaults(handler=_layout)
 
     command = commands.add_parser("core-steps", help="per-unit currents of an extracted dac_core at tt, 27 C")
     steps.add_arguments(command)
-    command.set_defaults(run=_core_steps)
+    command.set_defaults(handler=_core_steps)
 
     args = parser.parse_args(argv)
     try:
-        status = args.run(args)
+        status = args.handler(args)
     except (SizesError, ToolError) as error:
         print(f"orgel-sizer: {error}", file=sys.stderr)
         return 1
