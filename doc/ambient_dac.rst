@@ -366,7 +366,8 @@ unit, with its four resistor segments beside the main device. The top row carrie
 one half at column c of the top row and the other at column 8 - c of the bottom row, and the centroids of its
 two main halves and of its two resistor halves fall on the centres of those arrays. The reference has both halves
 in the centre column. The cascodes of each branch sit below the column of its top-row half, with the output and
-dump cascode side by side.
+dump cascode side by side. They are not split, because their mismatch reaches the output current only through the
+output resistance of the main device.
 
 Wiring
 ------

@@ -129,7 +129,9 @@ filter), at tt unless the row says otherwise.
        drain has about 50 contact cuts.
      - Every unit reaches OUT through a single via stack, and the fault removes that stack.
      - The faulty copy simulated at tt, which must read close to -12.5 %.
-     - Not built yet. It needs the layout with one via stack per unit, its extraction and the dc bench.
+     - Not built yet. dac_core already draws one via1 from each output cascode's drain strap to OUT, and a copy
+       with the via of unit 3 deleted failed the LVS match of ``signoff extract`` (one net held that cascode's
+       drain apart from OUT). The simulation of the faulty copy needs the whole layout and the dc bench.
    * - 11
      - The Pelgrom bug can hide inside the fit.
      - medium

@@ -61,7 +61,6 @@ class Geometry:
         box = cell.dbbox()
         self.x1, self.y1, self.x2, self.y2 = box.left, box.bottom, box.right, box.top
         self.met1 = self._shapes(layout, MET1)
-        self.li = self._shapes(layout, LI)
         diffusion = self._shapes(layout, (65, 20))
         if diffusion:
             self.diff_y1 = min(b.bottom for b in diffusion)
@@ -229,9 +228,8 @@ def assemble(layout, cells):
 
     # DUMMIES TO VSS
     # A met1 plate over each dummy shorts its gate, source and drain, and joins the side ring.
-    plate = [b for b in dummy.met1]
-    plate_x1, plate_x2 = min(b.left for b in plate), max(b.right for b in plate)
-    plate_y1, plate_y2 = min(b.bottom for b in plate), max(b.top for b in plate)
+    plate_x1, plate_x2 = min(b.left for b in dummy.met1), max(b.right for b in dummy.met1)
+    plate_y1, plate_y2 = min(b.bottom for b in dummy.met1), max(b.top for b in dummy.met1)
     for x, edge in ((dummy_left, ring_inner_left), (dummy_right, ring_inner_right)):
         for row_y in (top_y, bottom_y):
             canvas.box(MET1, x + plate_x1, row_y + plate_y1, x + plate_x2, row_y + plate_y2)
@@ -240,7 +238,6 @@ def assemble(layout, cells):
     # MAIN GATES
     # The fingers' bottom (top row) and top (bottom row) gate contacts are bridged and taken to the gate bus
     # between the rows. The reference column's gates go to REF instead.
-    bus_half = BUS_WIDTH / 2
     reference_column = TOP_ROW.index(core.REFERENCE)
     bridge_x1 = min(b.left for b in main.gates_bottom)
     bridge_x2 = max(b.right for b in main.gates_bottom)
@@ -382,11 +379,13 @@ def assemble(layout, cells):
                 canvas.stack(device_x, drain_strap_y)
                 canvas.vertical(MET3, device_x, drain_strap_y, ref_landing, VERTICAL_WIDTH)
             else:
-                # The unit's only path to OUT: one via from its drain strap, which drain_contact_open removes.
+                # The unit's only path to OUT is this one via1, so that one open via takes out exactly one unit.
                 canvas.vertical(MET1, device_x, drain_strap_y, out_y, 0.35)
                 canvas.via1(device_x, out_y)
 
     # REF AND VC
+    # The reference's output cascode sits at its column centre plus CASCODE_OFFSET, where a gate connector of
+    # the bottom reference half also runs, so REF lands on that connector.
     co_reference = cascodes[("CO", core.REFERENCE)]
     canvas.stack(co_reference, ref_landing)
     co_unit0 = cascodes[("CO", "0")]
