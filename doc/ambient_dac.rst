@@ -71,8 +71,8 @@ Ports
 Sizes
 =====
 
-The sizes below are the start point of dac_core. They are kept in sizes.toml, which is written by hand until the
-sizer writes it, and both the schematic and the layout read them from there.
+The sizes below are the start point of dac_core. They are kept in sizes.toml, which is not generated yet and will be written
+by the sizer, and both the schematic and the layout read them from there.
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +102,8 @@ The hand calculation starts from the sheet and end resistance that the Magic gen
 gives a higher value, as the next sections show.
 
 
-Operating point by hand
-=======================
+Hand calculation of the operating point
+=======================================
 
 We work out the operating point of one unit at tt, 27 C and 1 uA, with VC = 0.8 V. The equations are the usual
 EKV forms for a long device::

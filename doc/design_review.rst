@@ -15,7 +15,7 @@ for.
 Findings of the first review
 ============================
 
-These are the eleven findings of "Design review of the ambient DAC plan". Its cases were worked by hand and in short
+These are the eleven findings of "Design review of the ambient DAC plan". Its cases were worked out analytically and in short
 ngspice runs on the first-look sizes (main device 40/16, cascode 20/4, about 100 kOhm of degeneration, 30 pF
 filter), at tt unless the row says otherwise.
 
@@ -50,7 +50,7 @@ filter), at tt unless the row says otherwise.
        current.
      - The bench takes its target from an operating point at the new code in the same deck and measures settling
        against that DC current.
-     - The settling bench, checked once against a final value set by hand.
+     - The settling bench, checked once against a fixed final value written into the deck.
      - Not built yet. It needs the settling bench of the whole DAC.
    * - 3
      - The cascode drivers invert the code.

@@ -8,6 +8,7 @@ import shutil
 import tempfile
 
 from . import core, tools
+from . import sizes as sizes_module
 from .sizes import load as load_sizes
 
 CELL = "dac_core"
@@ -53,7 +54,7 @@ def _parse_name(name):
 
 
 def _resistor_cell(width):
-    return "res_high_po_" + f"{width:.2f}".replace(".", "p")
+    return sizes_module.resistor_cell(width)
 
 
 def _symbol_and_properties(device):
@@ -117,21 +118,6 @@ def render(sizes, source):
     return "\n".join(lines + wires + instances) + "\n"
 
 
-def _subckt_ports(netlist):
-    """Ports of the first .subckt card, continuation lines joined."""
-    cards = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
-        else:
-            cards.append(line)
-    for card in cards:
-        fields = card.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == CELL:
-            return fields[2:]
-    return None
-
-
 def _missing_symbols(log_path):
     if not log_path.is_file():
         return []
@@ -147,7 +133,7 @@ def _check_netlist(netlist_path, log_path, expected_names):
     if "IS MISSING" in netlist:
         raise tools.ToolError(f"xschem did not find every symbol of {CELL} (log {log_path})")
 
-    ports = _subckt_ports(netlist)
+    ports = tools.subckt_ports(netlist, CELL)
     if ports is None:
         raise tools.ToolError(f"the xschem netlist has no .subckt {CELL} (log {log_path})")
     if ports != list(core.PORTS):

@@ -15,6 +15,11 @@ class SizesError(ValueError):
     pass
 
 
+def resistor_cell(width):
+    """Kit cell of a fixed-width res_high_po, e.g. res_high_po_0p35"""
+    return "res_high_po_" + f"{width:.2f}".replace(".", "p")
+
+
 @dataclass(frozen=True)
 class Mos:
     w: float        # per finger, um
@@ -34,7 +39,7 @@ class Resistor:
 
     @property
     def cell(self):
-        return "res_high_po_" + f"{self.w:.2f}".replace(".", "p")
+        return resistor_cell(self.w)
 
     @property
     def total_l(self):

@@ -71,26 +71,11 @@ def worst(steps):
 
 
 # DECK
-def subckt_ports(text):
-    """Ports of .subckt dac_core, continuation lines joined, or None."""
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
-        else:
-            cards.append(line)
-    for card in cards:
-        fields = card.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == CELL:
-            return fields[2:]
-    return None
-
-
 def check_netlist(path):
     path = Path(path)
     if not path.is_file():
         raise tools.ToolError(f"the netlist {path} does not exist")
-    ports = subckt_ports(path.read_text())
+    ports = tools.subckt_ports(path.read_text(), CELL)
     if ports is None:
         raise tools.ToolError(f"the netlist {path} has no .subckt {CELL}")
     if [port.upper() for port in ports] != list(core.PORTS):

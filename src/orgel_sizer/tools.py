@@ -44,6 +44,21 @@ def run(command, cwd, log_name, timeout=600, env=None):
     return result.stdout + result.stderr
 
 
+def subckt_ports(text, cell):
+    """Ports of .subckt cell in a SPICE netlist, continuation lines joined, or None."""
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    for card in cards:
+        fields = card.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            return fields[2:]
+    return None
+
+
 @contextlib.contextmanager
 def staged(target):
     """Yield a scratch file beside target, and move it into place only when the block succeeds."""
