@@ -6,7 +6,7 @@ import tempfile
 import pytest
 
 from orgel_sizer import core, schematic
-from orgel_sizer.sizes import SizesError, load
+from orgel_sizer.sizes import SizesError, load, resistor_cell
 from orgel_sizer.tools import ToolError, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,7 +75,7 @@ def test_netlist_matches_core(tmp_path, scratch):
             assert float(params["L"]) == pytest.approx(device.params["l"])
             assert int(params["nf"]) == device.params["nf"]
         else:
-            cell = "res_high_po_" + f"{device.params['w']:.2f}".replace(".", "p")
+            cell = resistor_cell(device.params["w"])
             assert fields[:3] == [device.pins[pin] for pin in symbol_pins(f"sky130_fd_pr/{cell}.sym")]
             assert fields[3] == "sky130_fd_pr__" + cell
             assert float(params["L"]) == pytest.approx(device.params["l"])
@@ -105,7 +105,7 @@ def test_failing_xschem_fails(tmp_path, scratch, monkeypatch, body, message):
 
 
 def test_missing_symbol_fails(tmp_path, scratch, monkeypatch):
-    monkeypatch.setattr(schematic, "_resistor_cell", lambda width: "res_high_po_9p99")
+    monkeypatch.setattr(schematic.sizes_module, "resistor_cell", lambda width: "res_high_po_9p99")
     with pytest.raises(ToolError, match="did not find the symbols sky130_fd_pr/res_high_po_9p99.sym"):
         schematic.build(SIZES, tmp_path / "out/dac_core.sch", tmp_path / "out/dac_core.spice")
     assert not (tmp_path / "out").exists()

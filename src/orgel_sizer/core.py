@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+CELL = "dac_core"
 UNITS = 8
 PORTS = (["OUT", "DUMP", "VGF", "REF", "VC"]
          + [f"ON{k}" for k in range(1, UNITS)]

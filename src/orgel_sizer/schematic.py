@@ -9,9 +9,8 @@ import tempfile
 
 from . import core, tools
 from . import sizes as sizes_module
-from .sizes import load as load_sizes
 
-CELL = "dac_core"
+CELL = core.CELL
 XSCHEM_VERSION = "3.4.7"    # written into the .sch header
 XSCHEM_TIMEOUT = 120        # s
 
@@ -53,16 +52,12 @@ def _parse_name(name):
     return match.groups()
 
 
-def _resistor_cell(width):
-    return sizes_module.resistor_cell(width)
-
-
 def _symbol_and_properties(device):
     params = device.params
     if device.kind == "nfet":
         return NFET_SYMBOL, NFET_PINS, (f"name={device.name} W={_number(params['w'])} L={_number(params['l'])} "
                                         f"nf={params['nf']} mult=1 model=nfet_01v8 spiceprefix=X")
-    cell = _resistor_cell(params["w"])
+    cell = sizes_module.resistor_cell(params["w"])
     return f"sky130_fd_pr/{cell}.sym", RES_PINS, (f"name={device.name} L={_number(params['l'])} "
                                                    f"model={cell} spiceprefix=X mult=1")
 
@@ -186,7 +181,7 @@ def _netlist(text, expected_names):
 
 
 def build(sizes_path, sch_path, netlist_path):
-    sizes = load_sizes(sizes_path)
+    sizes = sizes_module.load(sizes_path)
     sch_path, netlist_path = Path(sch_path), Path(netlist_path)
     text = render(sizes, _source_label(sizes_path))
     netlist = _netlist(text, [device.name for device in core.devices(sizes)])

@@ -41,10 +41,6 @@ class Resistor:
     def cell(self):
         return resistor_cell(self.w)
 
-    @property
-    def total_l(self):
-        return self.segment_l * self.segments
-
 
 @dataclass(frozen=True)
 class Sizes:

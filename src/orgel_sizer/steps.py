@@ -10,7 +10,7 @@ import re
 from . import core, tools
 from .sizes import load as load_sizes
 
-CELL = "dac_core"
+CELL = core.CELL
 CODES = core.UNITS
 TOLERANCE = 5.0             # % of one unit, each step
 VDD = 1.8
