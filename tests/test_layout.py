@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 from orgel_sizer import core
-from orgel_sizer.layout import build, inspect, magic
-from orgel_sizer.layout.assemble import GRID, MET1, TAP, LICON
+from orgel_sizer.layout import assemble, build, inspect, magic
+from orgel_sizer.layout.assemble import GRID, LICON, MET1, TAP, VIA1, VIA2
 from orgel_sizer.sizes import SizesError, load
 from orgel_sizer.tools import ToolError
 
@@ -74,6 +74,18 @@ def test_missing_half_is_a_miss(built, tmp_path):
     assert misses == ["unit6 res: not placed"]
 
 
+def test_missing_branch_is_named(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built))
+    top = layout.cell("dac_core")
+    for instance in list(top.each_inst()):
+        if instance.cell.name in ("dac_core_unit5_main", "dac_core_unit5_res"):
+            instance.delete()
+    layout.write(str(tmp_path / "no_unit5.gds"))
+    misses = inspect.centroid_misses(inspect.placements(tmp_path / "no_unit5.gds"))
+    assert misses == ["unit5 main: not placed", "unit5 res: not placed"]
+
+
 def test_unreadable_gds_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02not a stream file at all")
@@ -81,6 +93,121 @@ def test_unreadable_gds_fails(tmp_path):
         inspect.placements(garbled)
     with pytest.raises(ToolError, match="does not exist"):
         inspect.placements(tmp_path / "absent.gds")
+
+
+# CUTS ON THE CURRENT PATHS
+def hop(paths, who, name, position):
+    return paths[(who, name)][position]
+
+
+def without_cuts(gds, target, boxes):
+    """Copy of the GDS with the top-level cut shapes at the given boxes deleted"""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(core.CELL)
+    wanted = {(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)) for b in boxes}
+    deleted = 0
+    for layer in (VIA1, VIA2):
+        for shape in list(top.shapes(layout.find_layer(*layer)).each()):
+            box = shape.dbbox()
+            if (round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)) in wanted:
+                shape.delete()
+                deleted += 1
+    assert deleted == len(boxes)
+    layout.write(str(target))
+    return target
+
+
+def test_every_path_has_two_cuts_a_level(built):
+    paths = inspect.current_paths(built)
+    branches = {who for who, _ in paths}
+    assert branches == {f"unit{k}" for k in range(core.UNITS)} | {"ref"}
+    assert inspect.cut_misses(paths) == []
+    # every branch has both drain paths, its cascode drains and its gates, each over at least one cut level
+    for who in branches:
+        names = [name for w, name in paths if w == who]
+        assert sum(name.startswith("main drain") for name in names) == 2 * 2 * 3
+        assert sum(name.startswith("co drain") for name in names) == 2
+        assert sum(name.startswith("cd drain") for name in names) == 2
+        assert all(paths[(who, name)] for name in names if "drain" in name)
+    levels = [h.level for h in paths[("unit3", "main drain 1 to co source 1")]]
+    assert levels == ["via1", "via2", "via2", "via1"]
+
+
+@pytest.mark.parametrize("left, result", [(2, []), (1, ["unit3 co drain 1 to OUT", "unit3 co drain 2 to OUT"])])
+def test_out_cuts_at_and_below_the_limit(built, tmp_path, left, result):
+    out_hop = hop(inspect.current_paths(built), "unit3", "co drain 1 to OUT", 0)
+    assert out_hop.level == "via1" and out_hop.count >= 2
+    copy = without_cuts(built, tmp_path / "fewer.gds", out_hop.boxes[left:])
+    misses = inspect.cut_misses(inspect.current_paths(copy))
+    assert [miss.split(":")[0] for miss in misses] == result
+    assert all("1 via1 cut at" in miss for miss in misses)
+
+
+def test_one_cut_left_on_a_drain_path_fails(built, tmp_path):
+    paths = inspect.current_paths(built)
+    line_hop = hop(paths, "unit5", "main drain 1 to co source 1", 2)
+    assert line_hop.level == "via2"
+    copy = without_cuts(built, tmp_path / "drain.gds", line_hop.boxes[1:])
+    misses = inspect.cut_misses(inspect.current_paths(copy))
+    assert misses and all(miss.startswith("unit5 main drain") and "1 via2 cut" in miss for miss in misses)
+    # both halves reach both cascodes through that via2 group, so all twelve drain paths of unit 5 report it
+    assert len(misses) == 12
+
+
+@pytest.mark.parametrize("opened, thinned", [("unit2", "unit6"), ("unit6", "unit2")])
+def test_open_path_listed_before_a_thin_one(built, tmp_path, opened, thinned):
+    paths = inspect.current_paths(built)
+    open_boxes = hop(paths, opened, "cd drain 1 to DUMP", 0).boxes
+    thin_boxes = hop(paths, thinned, "cd drain 1 to DUMP", 0).boxes[1:]
+    copy = without_cuts(built, tmp_path / "both.gds", open_boxes + thin_boxes)
+    misses = inspect.cut_misses(inspect.current_paths(copy))
+    assert misses[0].startswith(f"{opened} cd drain 1 to DUMP: not connected")
+    assert misses[-1].startswith(f"{thinned} cd drain 2 to DUMP: 1 via1 cut")
+
+
+def test_vgf_jumper_cuts_counted(built, tmp_path):
+    paths = inspect.current_paths(built)
+    jumpers = [h for (who, name), hops in paths.items() if name.startswith("main gate") for h in hops]
+    assert jumpers and {h.level for h in jumpers} == {"via1"}
+    copy = without_cuts(built, tmp_path / "jumper.gds", jumpers[0].boxes[1:])
+    misses = inspect.cut_misses(inspect.current_paths(copy))
+    assert misses and all("main gate" in miss and "1 via1 cut" in miss for miss in misses)
+
+
+def test_gds_without_out_label_fails(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built))
+    top = layout.cell(core.CELL)
+    for shape in list(top.shapes(layout.find_layer(69, 5)).each()):
+        if shape.is_text() and shape.text.string == "OUT":
+            shape.delete()
+    layout.write(str(tmp_path / "no_out.gds"))
+    with pytest.raises(ToolError, match="no OUT pin label"):
+        inspect.current_paths(tmp_path / "no_out.gds")
+
+
+def test_gds_without_core_cell_fails(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built))
+    layout.cell(core.CELL).name = "other_top"
+    layout.write(str(tmp_path / "renamed.gds"))
+    with pytest.raises(ToolError, match="has no cell dac_core"):
+        inspect.current_paths(tmp_path / "renamed.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02 cut short")
+    with pytest.raises(ToolError, match="cannot read"):
+        inspect.current_paths(garbled)
+
+
+def test_landing_too_small_for_two_cuts_fails():
+    layout = db.Layout()
+    canvas = assemble.Canvas(layout, layout.create_cell("scratch"))
+    with pytest.raises(ToolError, match="at least 2 are needed"):
+        canvas.via1(0.0, 0.0, room=(0.4, 0.3))
+    canvas.via1(0.0, 0.0, room=(0.64, 0.3))
+    assert assemble.cut_counts(assemble.CUTS["via1"], (0.64, 0.3)) == (2, 1)
+    assert assemble.cut_counts(assemble.CUTS["via1"], (0.635, 0.3)) == (1, 1)
 
 
 # DUMMIES AND GUARD RING
@@ -146,3 +273,10 @@ def test_unreadable_device_gds_fails(tmp_path):
     broken.write_bytes(b"garbage")
     with pytest.raises(ToolError, match="cannot read the GDS of dac_main_half"):
         build.read_cells(db.Layout(), {"dac_main_half": broken})
+
+
+@pytest.mark.parametrize("first, second", [(4, 2), (2, 4)])
+def test_cut_table_keeps_the_fewest(first, second):
+    paths = {("unit1", "co drain 1 to OUT"): [inspect.Hop("via1", first, ())],
+             ("unit1", "co drain 2 to OUT"): [inspect.Hop("via1", second, ())]}
+    assert inspect.cut_table(paths) == {("unit1", "co drain to OUT", 0, "via1"): 2}

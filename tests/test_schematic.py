@@ -117,3 +117,15 @@ def test_committed_schematic_is_current(tmp_path, scratch, monkeypatch):
     fresh = tmp_path / "dac_core.sch"
     schematic.build(SIZES.relative_to(ROOT), fresh, tmp_path / "dac_core.spice")
     assert fresh.read_bytes() == COMMITTED.read_bytes(), "run orgel-sizer schematic and commit dac_core.sch"
+
+
+def test_netlist_without_sch_path_fails(tmp_path, scratch, monkeypatch):
+    real = schematic._netlist
+
+    def headless(text, expected_names):
+        return real(text, expected_names).split("\n", 1)[1]
+
+    monkeypatch.setattr(schematic, "_netlist", headless)
+    with pytest.raises(ToolError, match=r"does not begin with '\*\* sch_path:'"):
+        schematic.build(SIZES, tmp_path / "out/dac_core.sch", tmp_path / "out/dac_core.spice")
+    assert not (tmp_path / "out").exists()

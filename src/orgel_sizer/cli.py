@@ -18,6 +18,23 @@ def _layout(args):
     build.build(args.sizes, args.out)
 
 
+def _cuts(args):
+    from .layout import inspect
+    paths = inspect.current_paths(args.gds)
+    table = inspect.cut_table(paths)
+    print(f"{'branch':<7} {'path':<26} cuts at each level, in order")
+    for who, kind in sorted({(who, kind) for who, kind, _, _ in table}):
+        levels = sorted((position, level, count) for (w, k, position, level), count in table.items()
+                        if (w, k) == (who, kind))
+        print(f"{who:<7} {kind:<26} " + ", ".join(f"{level} {count}" for _, level, count in levels))
+    misses = inspect.cut_misses(paths)
+    for miss in misses:
+        print(f"MISS {miss}")
+    if not misses:
+        print(f"every level of every path holds at least {inspect.MIN_CUTS} cuts")
+    return 1 if misses else 0
+
+
 def _core_steps(args):
     return steps.main(args)
 
@@ -36,6 +53,10 @@ def main(argv=None):
     command.add_argument("--sizes", default=DEFAULT_SIZES)
     command.add_argument("--out", default="build/gds/dac_core.gds")
     command.set_defaults(handler=_layout)
+
+    command = commands.add_parser("cuts", help="count the cuts at each level of every current path in a dac_core GDS")
+    command.add_argument("--gds", default="build/gds/dac_core.gds")
+    command.set_defaults(handler=_cuts)
 
     command = commands.add_parser("core-steps", help="per-unit currents of an extracted dac_core at tt, 27 C")
     steps.add_arguments(command)

@@ -188,8 +188,11 @@ def build(sizes_path, sch_path, netlist_path):
 
     # The netlist names the scratch schematic it came from; name the committed one instead.
     lines = netlist.splitlines(keepends=True)
-    if lines and lines[0].startswith("** sch_path:"):
-        lines[0] = f"** sch_path: {sch_path.resolve().as_posix()}\n"
+    if not lines or not lines[0].startswith("** sch_path:"):
+        first = lines[0].strip() if lines else ""
+        raise tools.ToolError(f"the xschem netlist of {CELL} does not begin with '** sch_path:' "
+                              f"(it begins with {first!r}), so the scratch path in it cannot be replaced")
+    lines[0] = f"** sch_path: {sch_path.resolve().as_posix()}\n"
 
     with tools.staged(sch_path) as sch_scratch, tools.staged(netlist_path) as netlist_scratch:
         sch_scratch.write_text(text)

@@ -35,13 +35,24 @@ def run(command, cwd, log_name, timeout=600, env=None):
     try:
         result = subprocess.run(command, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True,
                                 timeout=timeout, env=env)
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"{command[0]} did not finish within {timeout} s (see {log})") from None
+    except subprocess.TimeoutExpired as expired:
+        log.write_text(_text(expired.stdout) + _text(expired.stderr)
+                       + f"\n[stopped after {timeout} s by orgel-sizer]\n")
+        raise ToolError(f"{command[0]} did not finish within {timeout} s (partial output in {log})") from None
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-15:])
         raise ToolError(f"{command[0]} exited with {result.returncode} (log {log}):\n{tail}")
     return result.stdout + result.stderr
+
+
+def _text(output):
+    """Partial output of a stopped process, which subprocess hands over as bytes even in text mode"""
+    if output is None:
+        return ""
+    if isinstance(output, bytes):
+        return output.decode(errors="replace")
+    return output
 
 
 def subckt_ports(text, cell):

@@ -1,6 +1,7 @@
 """Placement and wiring of dac_core in klayout.db, around the device cells that Magic drew."""
 
 from dataclasses import dataclass
+import math
 
 import klayout.db as db
 
@@ -40,6 +41,28 @@ TRACK_WIDTH = 0.3
 TRACK_PITCH_MIN = 0.6
 VERTICAL_WIDTH = 0.4
 BUS_WIDTH = 0.5
+MET2_SPACE = 0.14
+
+
+@dataclass(frozen=True)
+class CutRule:
+    layer: tuple
+    lower: tuple
+    upper: tuple
+    size: float
+    space: float
+    lower_enclosure: tuple      # all sides, then the larger one on the two sides of one axis
+    upper_enclosure: tuple
+
+
+# Cut rules of sky130 (via.1a to via.5a, m2.4, m2.5, via2.1a to via2.5, m3.4)
+CUTS = {
+    "via1": CutRule(VIA1, MET1, MET2, 0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
+    "via2": CutRule(VIA2, MET2, MET3, 0.20, 0.20, (0.04, 0.085), (0.065, 0.065)),
+}
+MIN_CUTS = 2            # a single open cut must never cost a branch
+MAX_CUTS_PER_AXIS = 2
+OPEN_ROOM = (1.0, 1.0)  # landing with nothing else near, room for 2 x 2 of either cut
 
 
 def snap(value):
@@ -112,20 +135,35 @@ class Canvas:
         self.top.shapes(index).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
     # VIAS
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.15)
-        self.square(MET1, x, y, 0.35)
-        self.square(MET2, x, y, 0.35)
+    def cuts(self, name, x, y, room=OPEN_ROOM):
+        """An array of cuts centred on (x, y) with its landing pads, as many as room allows up to 2 x 2"""
+        rule = CUTS[name]
+        x, y = snap(x), snap(y)
+        nx, ny = cut_counts(rule, room)
+        if nx * ny < MIN_CUTS:
+            raise ToolError(f"{name} at ({x:.3f}, {y:.3f}): a {room[0]:.3f} x {room[1]:.3f} um landing holds "
+                            f"{nx} x {ny} cuts, at least {MIN_CUTS} are needed")
+        pitch = rule.size + rule.space
+        width, height = (n * rule.size + (n - 1) * rule.space for n in (nx, ny))
+        for i in range(nx):
+            for j in range(ny):
+                self.square(rule.layer, x - width / 2 + rule.size / 2 + i * pitch,
+                            y - height / 2 + rule.size / 2 + j * pitch, rule.size)
+        wide_x = room[0] >= room[1]
+        for layer, (small, large) in ((rule.lower, rule.lower_enclosure), (rule.upper, rule.upper_enclosure)):
+            ex, ey = (large, small) if wide_x else (small, large)
+            self.box(layer, x - width / 2 - ex, y - height / 2 - ey, x + width / 2 + ex, y + height / 2 + ey)
 
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.2)
-        self.square(MET2, x, y, 0.4)
-        self.square(MET3, x, y, 0.5)
+    def via1(self, x, y, room=OPEN_ROOM):
+        self.cuts("via1", x, y, room)
 
-    def stack(self, x, y):
+    def via2(self, x, y, room=OPEN_ROOM):
+        self.cuts("via2", x, y, room)
+
+    def stack(self, x, y, room=OPEN_ROOM):
         """met1 to met3"""
-        self.via1(x, y)
-        self.via2(x, y)
+        self.via1(x, y, room)
+        self.via2(x, y, room)
 
     # WIRES
     def horizontal(self, layer, x1, x2, y, width):
@@ -135,6 +173,18 @@ class Canvas:
         self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
 
+def cut_counts(rule, room):
+    """Cuts along x and y that fit a landing of room = (width, height), each axis capped at two"""
+    wide_x = room[0] >= room[1]
+    counts = []
+    for length, wide in ((room[0], wide_x), (room[1], not wide_x)):
+        index = 1 if wide else 0
+        enclosure = max(rule.lower_enclosure[index], rule.upper_enclosure[index])
+        fitting = math.floor((length - 2 * enclosure + rule.space) / (rule.size + rule.space) + 1e-9)
+        counts.append(max(0, min(MAX_CUTS_PER_AXIS, fitting)))
+    return tuple(counts)
+
+
 def _place(top, cell, x, y, mirror=False):
     transform = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, snap(x), snap(y))
     top.insert(db.DCellInstArray(cell.cell_index(), transform))
@@ -142,14 +192,20 @@ def _place(top, cell, x, y, mirror=False):
 
 def _wrapper(layout, name, device):
     """A cell per branch around a device cell, so that each branch's pieces can be found in the GDS."""
-    wrapper = layout.cell(name) or layout.create_cell(name)
-    wrapper.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    wrapper = layout.cell(name)
+    if wrapper is None:
+        wrapper = layout.create_cell(name)
+        wrapper.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
     return wrapper
 
 
+def branch_name(branch):
+    """Name of a branch of core in cell names and reports, e.g. unit3 or ref"""
+    return "ref" if branch == core.REFERENCE else f"unit{branch}"
+
+
 def branch_cell_name(branch, part):
-    who = "ref" if branch == core.REFERENCE else f"unit{branch}"
-    return f"dac_core_{who}_{part}"
+    return f"dac_core_{branch_name(branch)}_{part}"
 
 
 def assemble(layout, cells):
@@ -256,7 +312,7 @@ def assemble(layout, cells):
     canvas.horizontal(MET1, reference_x - CASCODE_OFFSET, reference_x + CASCODE_OFFSET, gap_y, BUS_WIDTH)
     canvas.via1(reference_x - split, gap_y)
     canvas.via1(reference_x + split, gap_y)
-    canvas.horizontal(MET2, reference_x - split, reference_x + split, gap_y, TRACK_WIDTH)
+    canvas.horizontal(MET2, reference_x - split, reference_x + split, gap_y, BUS_WIDTH)
     canvas.label(MET1, "VGF", columns[0] - CASCODE_OFFSET, gap_y)
     canvas.label(MET1, "REF", reference_x - CASCODE_OFFSET, gap_y)
 
@@ -294,6 +350,8 @@ def assemble(layout, cells):
                         f"at least {TRACK_PITCH_MIN} um needed")
     track_y = [snap(low + i * track_pitch) for i in range(levels)]
     level = iter(track_y)
+    # Via pads on a track may grow up to the spacing of the tracks on either side.
+    track_room = (OPEN_ROOM[0], 2 * (track_pitch - TRACK_WIDTH / 2 - MET2_SPACE))
     for c, x in enumerate(columns):
         branch = BOTTOM_ROW[c]
         source_terminal = x + resistor_offset + terminal_x[0]
@@ -307,10 +365,10 @@ def assemble(layout, cells):
             y = next(level)
             from_x, from_y = verticals[(net, branch)]
             canvas.vertical(MET3, from_x, from_y, y, VERTICAL_WIDTH)
-            canvas.via2(from_x, y)
+            canvas.via2(from_x, y, track_room)
             canvas.horizontal(MET2, min(taps + [from_x]), max(taps + [from_x]), y, TRACK_WIDTH)
             for tap_x in taps:
-                canvas.via1(tap_x, y)
+                canvas.via1(tap_x, y, track_room)
                 if tap_x in (source_terminal, mid_terminal):
                     canvas.vertical(MET1, tap_x, terminal_y, y, 0.35)
 
@@ -322,16 +380,16 @@ def assemble(layout, cells):
     y_source, y_point = next(level), next(level)
     from_x, from_y = verticals[("S", core.REFERENCE)]
     canvas.vertical(MET3, from_x, from_y, y_source, VERTICAL_WIDTH)
-    canvas.via2(from_x, y_source)
+    canvas.via2(from_x, y_source, track_room)
     canvas.horizontal(MET2, source_terminal, x + source_right, y_source, TRACK_WIDTH)
     for tap_x in (source_terminal, x + source_left, x + source_right):
-        canvas.via1(tap_x, y_source)
+        canvas.via1(tap_x, y_source, track_room)
     canvas.vertical(MET1, source_terminal, terminal_y, y_source, 0.35)
     from_x, from_y = verticals[("X", core.REFERENCE)]
     canvas.vertical(MET3, from_x, from_y, y_point, VERTICAL_WIDTH)
-    canvas.stack(from_x, y_point)
+    canvas.stack(from_x, y_point, track_room)
     canvas.vertical(MET1, mid_terminal, terminal_y, y_point, 0.35)
-    canvas.stack(x + drain, y_point)
+    canvas.stack(x + drain, y_point, track_room)
 
     # CASCODES
     cascode_sources = cascode.stripes[0::2]
@@ -343,7 +401,7 @@ def assemble(layout, cells):
     source_line_y = cascode_y + 0.7 * cascode.diff_y2
     drain_strap_y = cascode_y + cascode.diff_y1 - 0.8
     vss_line_y = snap(channel_y)
-    ref_landing = bottom_y + row_top + ROW_GAP / 2 - 0.7
+    ref_landing = bottom_y + row_top + ROW_GAP / 2 - 1.0
     canvas.horizontal(MET1, ring_inner_left, ring_inner_right, vss_line_y, BUS_WIDTH)
     canvas.horizontal(MET2, columns[0] - 2 * CASCODE_OFFSET, columns[-1] + 2 * CASCODE_OFFSET, out_y, BUS_WIDTH)
     canvas.horizontal(MET2, columns[0] - 2 * CASCODE_OFFSET, columns[-1] + 2 * CASCODE_OFFSET, dump_y, BUS_WIDTH)
@@ -379,7 +437,6 @@ def assemble(layout, cells):
                 canvas.stack(device_x, drain_strap_y)
                 canvas.vertical(MET3, device_x, drain_strap_y, ref_landing, VERTICAL_WIDTH)
             else:
-                # The unit's only path to OUT is this one via1, so that one open via takes out exactly one unit.
                 canvas.vertical(MET1, device_x, drain_strap_y, out_y, 0.35)
                 canvas.via1(device_x, out_y)
 
