@@ -1,0 +1,192 @@
+"""ngspice decks of dac_core: netlist checks, kit models, stimulus and result lines."""
+
+import csv
+import io
+import math
+from pathlib import Path
+import re
+
+from . import core, tools
+
+CELL = core.CELL
+PASSIVE_CORNERS = ("low", "high")
+VDD = 1.8
+OUT_LEVEL = 0.9
+DUMP_LEVEL = 1.8
+
+# Lines of the ngspice log that mean an analysis failed, even when it exits with 0
+FAILURE = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*iteration limit reached|.*no such vector)",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+# NETLIST AND MODELS
+def check_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise tools.ToolError(f"the netlist {path} does not exist")
+    ports = tools.subckt_ports(path.read_text(), CELL)
+    if ports is None:
+        raise tools.ToolError(f"the netlist {path} has no .subckt {CELL}")
+    if [port.upper() for port in ports] != list(core.PORTS):
+        raise tools.ToolError(f"the netlist {path} has ports {' '.join(ports)}, not {' '.join(core.PORTS)}")
+    return path.resolve()
+
+
+def models_library():
+    path = tools.pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise tools.ToolError(f"the kit models are missing ({path})")
+    return path
+
+
+def model_cards(section, res="typ", cap="typ"):
+    """Cards that load one section of the kit library, with low or high passives swapped in where asked."""
+    library = models_library()
+    found = re.search(rf"^\.lib {re.escape(section)}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if found is None:
+        raise tools.ToolError(f"{library} has no section {section}")
+    if res == "typ" and cap == "typ":
+        return [f".lib {library} {section}"]
+    if res not in PASSIVE_CORNERS or cap not in PASSIVE_CORNERS:
+        raise tools.ToolError(f"corner {section} with res = {res!r}, cap = {cap!r}: give both as typ, "
+                              f"or each as one of {', '.join(PASSIVE_CORNERS)}")
+
+    # The kit has low and high passives only beside tt, so the section's own cards are written out with the
+    # passive files exchanged, as the sign-off command does.
+    swaps = {"parameters_res_nom": f"parameters_res_{res}",
+             "parameters_cap_nom": f"parameters_cap_{cap}",
+             "res_typical__cap_typical": f"res_{res}__cap_{cap}"}
+    used = set()
+    cards = []
+    for line in found.group(1).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".param":
+            cards.append(line.strip())
+            continue
+        if words[0].lower() != ".include" or len(words) != 2:
+            raise tools.ToolError(f"section {section} of {library} holds {line.strip()!r}, which is not written out")
+        name = words[1].strip("\"'")
+        for old, new in swaps.items():
+            if old in name:
+                name = name.replace(old, new)
+                used.add(old)
+        path = library.parent / name
+        if not path.is_file():
+            raise tools.ToolError(f"the kit has no {path} for corner {section} with res {res}, cap {cap}")
+        cards.append(f".include {path}")
+    unused = [old for old in swaps if old not in used]
+    if unused:
+        raise tools.ToolError(f"section {section} of {library} names no {', '.join(unused)} to replace")
+    return cards
+
+
+# COMMAND LINE
+def file_names(marker):
+    """Deck, log and CSV of a bench."""
+    return marker + ".spice", marker + ".log", marker + ".csv"
+
+
+def add_bench_arguments(parser, marker, netlist):
+    parser.add_argument("--sizes", default="design/ambient_dac/sizes.toml")
+    parser.add_argument("--netlist", default=netlist)
+    parser.add_argument("--run", default=f"build/{marker}", help="run folder for the decks, their logs and the CSV")
+
+
+# STIMULUS
+def header(title, models, netlist, temp, options=()):
+    return [f"* {title}", *models, f".include {netlist}", ".option num_threads=1", *options, f".temp {temp:g}"]
+
+
+def gate_sources(code, vc):
+    """Cascode gate sources of units 1 to 7: units up to code to OUT, the rest to DUMP."""
+    lines = []
+    for k in range(1, core.UNITS):
+        on = k <= code
+        lines.append(f"VON{k} on{k} 0 {vc if on else 0}")
+        lines.append(f"VOFF{k} off{k} 0 {0 if on else vc}")
+    return lines
+
+
+def core_instance(name, nodes=None):
+    """One dac_core; every port sits on the net of its own name in lower case, VSS on ground, unless nodes says."""
+    nodes = nodes or {}
+    pins = [nodes.get(port, "0" if port == "VSS" else port.lower()) for port in core.PORTS]
+    return f"{name} {' '.join(pins)} {CELL}"
+
+
+def code_steps(vc, measure):
+    """Control lines that steer units 1 to 7 to OUT one after another, with the lines of measure(code) after
+    each op."""
+    lines = []
+    for code in range(core.UNITS):
+        if code:
+            lines.append(f"alter VON{code} dc = {vc}")
+            lines.append(f"alter VOFF{code} dc = 0")
+        # Destroying the plots before each op means a failed op leaves no vector behind, so its result lines
+        # come out empty and the parser rejects them instead of repeating the previous code.
+        lines += ["destroy all", "op", *measure(code)]
+    return lines
+
+
+# RUN
+def simulate(run_folder, deck_name, text, log_name):
+    run_folder = Path(run_folder)
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / deck_name).write_text(text)
+    # No wall-clock limit: ngspice bounds each analysis by its own iteration counts.
+    return tools.run(["ngspice", "-b", deck_name], run_folder, log_name, timeout=None)
+
+
+# RESULT LINES
+def number(text, what, log):
+    try:
+        value = float(text)
+    except ValueError:
+        raise tools.ToolError(f"ngspice printed {text!r} for {what}, not a number (log {log})") from None
+    if not math.isfinite(value):
+        raise tools.ToolError(f"ngspice printed {text!r} for {what} (log {log})")
+    return value
+
+
+def results(output, marker, keys, values, log):
+    """Values of the lines 'marker key... value...', one line for each expected key (a tuple of whole numbers);
+    a failure line, a garbled, repeated, unexpected or missing line fails."""
+    failure = FAILURE.search(output)
+    if failure:
+        raise tools.ToolError(f"ngspice reported: {failure.group(0).strip()} (log {log})")
+    keys = list(keys)
+    width = len(keys[0])
+    expected = set(keys)
+    found = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != marker:
+            continue
+        if len(fields) != 1 + width + values or not all(field.isdigit() for field in fields[1:1 + width]):
+            raise tools.ToolError(f"garbled result line {line.strip()!r} (log {log})")
+        key = tuple(int(field) for field in fields[1:1 + width])
+        if key not in expected or key in found:
+            raise tools.ToolError(f"unexpected result line {line.strip()!r} (log {log})")
+        what = f"{marker} {' '.join(map(str, key))}"
+        found[key] = tuple(number(field, what, log) for field in fields[1 + width:])
+    missing = [key for key in keys if key not in found]
+    if missing:
+        named = ", ".join(" ".join(map(str, key)) for key in missing[:5]) + (" ..." if len(missing) > 5 else "")
+        raise tools.ToolError(f"ngspice gave {len(found)} of {len(keys)} {marker} lines, none for {named} (log {log})")
+    return found
+
+
+# TABLES
+def csv_text(head, rows):
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(head)
+    writer.writerows(rows)
+    return buffer.getvalue()
+
+
+def write_table(path, head, rows):
+    with tools.staged(path) as scratch:
+        scratch.write_text(csv_text(head, rows))
