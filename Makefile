@@ -9,7 +9,7 @@ SIGNOFF_CONFIG := signoff/ambient_dac.toml
 
 SOURCES := $(wildcard src/orgel_sizer/*.py src/orgel_sizer/layout/*.py)
 
-.PHONY: all venv schematic layout test signoff core-steps lock clean
+.PHONY: all venv schematic layout test signoff core-steps core-compliance core-mismatch lock clean
 
 all: build/netlist/dac_core.spice build/gds/dac_core.gds
 
@@ -44,6 +44,12 @@ build/extracted/dac_core.spice: build/netlist/dac_core.spice build/gds/dac_core.
 
 core-steps: build/extracted/dac_core.spice
 	$(SIZER) core-steps --netlist $<
+
+core-compliance: build/extracted/dac_core.spice
+	$(SIZER) core-compliance --netlist $<
+
+core-mismatch: build/netlist/dac_core.spice
+	$(SIZER) core-mismatch --netlist $<
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

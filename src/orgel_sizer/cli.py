@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import steps
+from . import compliance, mismatch, steps
 from .sizes import SizesError
 from .tools import ToolError
 
@@ -40,6 +40,15 @@ def main(argv=None):
     command = commands.add_parser("core-steps", help="per-unit currents of an extracted dac_core at tt, 27 C")
     steps.add_arguments(command)
     command.set_defaults(handler=_core_steps)
+
+    command = commands.add_parser("core-compliance",
+                                  help="full-scale change of dac_core with OUT from 0.3 V to 1.5 V, every corner")
+    compliance.add_arguments(command)
+    command.set_defaults(handler=compliance.main)
+
+    command = commands.add_parser("core-mismatch", help="unit and full-scale mismatch of dac_core at tt_mm, 27 C")
+    mismatch.add_arguments(command)
+    command.set_defaults(handler=mismatch.main)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,225 @@
+"""Compliance of dac_core at full scale: OUT swept from 0.3 V to 1.5 V at every corner and temperature."""
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+import tomllib
+
+from . import core, spice, tools
+from .sizes import load as load_sizes
+
+CELL = core.CELL
+KIT = "sky130"
+ROW = "compliance"
+FULL_SCALE = core.UNITS - 1         # code with every unit on OUT
+SWEEP_START = 0.3
+SWEEP_STOP = 1.5
+SWEEP_STEP = 0.01
+POINTS = round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP) + 1
+MARKER = "core_compliance"
+
+DECK, LOG, TABLE = spice.file_names(MARKER)
+
+
+def add_arguments(parser):
+    spice.add_bench_arguments(parser, MARKER, "build/extracted/dac_core.spice")
+    parser.add_argument("--limits", default="signoff/ambient_dac.limits.toml")
+    parser.add_argument("--jobs", type=positive, default=2, help="ngspice runs at a time")
+
+
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise ValueError(text)
+    return value
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: Corner
+    temp: float
+    low_ua: float           # OUT at 0.3 V
+    nominal_ua: float       # OUT at 0.9 V
+    high_ua: float          # OUT at 1.5 V
+    least_ua: float
+    most_ua: float
+    change_pct: float
+    miss: bool
+
+
+# LIMITS
+def load_limits(path):
+    """Corners, temperatures and the upper limit of the compliance row of a limits file."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise tools.ToolError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise tools.ToolError(f"{path}: is not valid TOML ({error})") from None
+    if table.get("kit") != KIT:
+        raise tools.ToolError(f"{path}: kit {table.get('kit')!r}, but this bench runs on {KIT} only")
+
+    rows = [row for row in table.get("spec", []) if row.get("name") == ROW]
+    if len(rows) != 1:
+        raise tools.ToolError(f"{path}: {len(rows)} [[spec]] rows named {ROW}, not one")
+    row = rows[0]
+    limit = row.get("max")
+    temps = row.get("at", {}).get("temp")
+    if not isinstance(limit, (int, float)) or isinstance(limit, bool):
+        raise tools.ToolError(f"{path}: the {ROW} row has no numeric max")
+    if not temps or not all(isinstance(temp, (int, float)) and not isinstance(temp, bool) for temp in temps):
+        raise tools.ToolError(f"{path}: the {ROW} row has no list of temperatures in at = {{temp = [...]}}")
+
+    corners = []
+    for entry in table.get("corner", []):
+        name = entry.get("name")
+        vdd = entry.get("vdd")
+        if not name or not entry.get("process") or not isinstance(vdd, (int, float)) or isinstance(vdd, bool):
+            raise tools.ToolError(f"{path}: corner {name!r} needs name, process and a numeric vdd")
+        corners.append(Corner(name, entry["process"], float(vdd), entry.get("res", "typ"), entry.get("cap", "typ")))
+    if not corners:
+        raise tools.ToolError(f"{path}: no [[corner]] entries")
+    return corners, [float(temp) for temp in temps], float(limit)
+
+
+# FIGURE
+def summarise(corner, temp, sweep, limit):
+    """The point of one run from its sweep of (V(OUT), I(OUT) uA); a change exactly on the limit passes."""
+    currents = [current for _, current in sweep]
+    nominal = currents[round((spice.OUT_LEVEL - SWEEP_START) / SWEEP_STEP)]
+    least, most = min(currents), max(currents)
+    change = 100.0 * (most - least) / nominal
+    return Point(corner, temp, currents[0], nominal, currents[-1], least, most, change, change > limit)
+
+
+def worst(points):
+    """The point with the largest change; the earlier run (corner order, then temperature) wins a tie."""
+    return max(enumerate(points), key=lambda pair: (pair[1].change_pct, -pair[0]))[1]
+
+
+# DECK
+def deck(netlist, models, corner, temp, vc, iref_ua):
+    lines = spice.header(f"{MARKER}: {CELL} at code {FULL_SCALE}, OUT swept, corner {corner.name} at {temp:g} C",
+                         models, netlist, temp)
+    lines += ["",
+              "* SUPPLIES AND BIAS",
+              f"VDD vdd 0 {corner.vdd}",
+              f"VC vc 0 {vc}",
+              f"IREF vdd ref {iref_ua:g}u",
+              "VGF ref vgf 0",
+              f"VOUT out 0 {spice.OUT_LEVEL}",
+              f"VDUMP dump 0 {corner.vdd}",
+              "",
+              f"* CASCODE GATES AT CODE {FULL_SCALE}",
+              *spice.gate_sources(FULL_SCALE, vc),
+              "",
+              spice.core_instance("XCORE"),
+              "",
+              ".control",
+              f"dc VOUT {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
+              "let iout = -i(VOUT) * 1e6",
+              "let vout = v(out)",
+              "let index = 0",
+              "while index < length(iout)",
+              "  let volts = vout[index]",
+              "  let micro = iout[index]",
+              f"  echo {MARKER} $&index $&volts $&micro",
+              "  let index = index + 1",
+              "end",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# PARSING
+def parse(output, log="ngspice output"):
+    """The sweep as (V(OUT), I(OUT) uA) for every point; a point off the expected grid fails."""
+    found = spice.results(output, MARKER, [(index,) for index in range(POINTS)], 2, log)
+    sweep = []
+    for index in range(POINTS):
+        volts, current = found[(index,)]
+        expected = SWEEP_START + index * SWEEP_STEP
+        if abs(volts - expected) > 1e-6:
+            raise tools.ToolError(f"sweep point {index} at {volts} V, expected {expected:.3f} V (log {log})")
+        sweep.append((volts, current))
+    return sweep
+
+
+# REPORT
+def report(points, limit):
+    width = max(len("corner"), *(len(point.corner.name) for point in points))
+    lines = [f"{'corner':<{width}}  {'vdd V':>5}  {'temp C':>6}  {'I(0.9 V) uA':>11}  {'I(0.3 V) uA':>11}  "
+             f"{'I(1.5 V) uA':>11}  {'change %':>8}"]
+    for point in points:
+        flag = "  MISS" if point.miss else ""
+        lines.append(f"{point.corner.name:<{width}}  {point.corner.vdd:>5.2f}  {point.temp:>6g}  {point.nominal_ua:>11.5f}  "
+                     f"{point.low_ua:>11.5f}  {point.high_ua:>11.5f}  {point.change_pct:>8.3f}{flag}")
+    lines.append("")
+    extreme = worst(points)
+    lines.append(f"worst: {extreme.corner.name} at {extreme.temp:g} C, {extreme.change_pct:.3f} % "
+                 f"(limit {limit:g} %)")
+    misses = [point for point in points if point.miss]
+    if misses:
+        lines.append(f"MISS at {len(misses)} of {len(points)} points")
+    else:
+        lines.append(f"every point within {limit:g} %")
+    return "\n".join(lines)
+
+
+def table_rows(points):
+    return [[point.corner.name, point.corner.process, point.corner.vdd, point.corner.res, point.corner.cap,
+             f"{point.temp:g}", f"{point.low_ua:.6g}", f"{point.nominal_ua:.6g}", f"{point.high_ua:.6g}",
+             f"{point.least_ua:.6g}", f"{point.most_ua:.6g}", f"{point.change_pct:.4f}", int(point.miss)]
+            for point in points]
+
+
+# RUN
+def run_folder_of(run_folder, corner, temp):
+    return Path(run_folder) / f"{corner.name}_{temp:g}C"
+
+
+def measure(sizes_path, netlist_path, limits_path, run_folder, jobs=2):
+    sizes = load_sizes(sizes_path)
+    netlist = spice.check_netlist(netlist_path)
+    corners, temps, limit = load_limits(limits_path)
+    models = {corner.name: spice.model_cards(corner.process, corner.res, corner.cap) for corner in corners}
+    tools.require("ngspice")
+    runs = [(corner, temp) for corner in corners for temp in temps]
+
+    def simulate(corner, temp):
+        folder = run_folder_of(run_folder, corner, temp)
+        text = deck(netlist, models[corner.name], corner, temp, sizes.vc, sizes.iref_ua)
+        output = spice.simulate(folder, DECK, text, LOG)
+        return summarise(corner, temp, parse(output, folder / LOG), limit)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(simulate, corner, temp) for corner, temp in runs]
+        try:
+            points = [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+    spice.write_table(Path(run_folder) / TABLE,
+                      ["corner", "process", "vdd", "res", "cap", "temp_c", "i_0p3_ua", "i_0p9_ua", "i_1p5_ua",
+                       "i_min_ua", "i_max_ua", "fs_change_pct", "miss"],
+                      table_rows(points))
+    return points, limit
+
+
+def main(args):
+    points, limit = measure(args.sizes, args.netlist, args.limits, args.run, args.jobs)
+    print(report(points, limit))
+    print(f"\ntable: {Path(args.run) / TABLE}")
+    return 0

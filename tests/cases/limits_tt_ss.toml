@@ -1,0 +1,25 @@
+# Two corners of the locked limits at one temperature, for a short compliance run
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.71
+temp = 27
+res = "high"
+cap = "high"
+
+[[spec]]
+name = "compliance"
+figure = "compliance.fs_change_pct"
+cell = "ambient_dac"
+max = 1.0
+unit = "%"
+at = {temp = [27]}
