@@ -316,14 +316,203 @@ unit_op.spice only in ``.temp`` and the name of the sweep file), again at tt.
      - 19.3
      - 0.38
 
-With the start sizes, 0.3 V is reached at tt in the sense of the compliance row (0.30 % at 27 C and 0.68 % at
--20 C against the 1 % limit), but not with the saturation margin that the hand calculation asks for. In the cold
-the cascode VGS rises and leaves the main device only 52 mV of VDS. The compliance row is hardest at ss with high
-passives and -20 C, where the resistor drop is about 1.15 times nominal and both thresholds are higher, and we
-have not run that corner. The start sizes therefore do not show that the row is met. The plan ("Ambient-light
-cancellation DAC and its sizer", section "Budgets", "Compliance") expects a window of only about 15 mV in resistor
-drop with 80/16 and 40/2 at 85 C, and the sizer, which is not built yet, will move the operating point.
+At tt the start sizes reach 0.3 V in the sense of the compliance row (0.30 % at 27 C and 0.68 % at -20 C against
+the 1 % limit), but not with the saturation margin that the hand calculation asks for. In the cold the cascode VGS
+rises and leaves the main device only 52 mV of VDS.
 
+Compliance of the extracted core over the corners
+-------------------------------------------------
+
+``make core-compliance`` runs ``orgel-sizer core-compliance`` on ``build/extracted/dac_core.spice``. It reads the
+five corners and the three temperatures of the compliance row from signoff/ambient_dac.limits.toml and makes one
+ngspice run for each of the 15 points (two at a time, one thread each). Every run holds code 7, an ideal VC of
+0.8 V, 1 uA from the corner's supply into REF, VGF tied to REF and DUMP at the corner's supply, and sweeps OUT from
+0.3 V to 1.5 V in 10 mV steps. The figure is the row's: 100 (largest - least current) / current at 0.9 V. The ss and
+ff corners load the kit's ss and ff sections with the high and low passive files in place of the nominal ones,
+which is how the locked corners are defined. The table below is the output of that command on the layout of this
+note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 16 16 16 16
+
+   * - Corner
+     - VDD (V)
+     - Temp. (C)
+     - I at 0.3 V (uA)
+     - I at 0.9 V (uA)
+     - I at 1.5 V (uA)
+     - Change (%)
+   * - tt
+     - 1.80
+     - -20
+     - 7.97093
+     - 8.00514
+     - 8.02512
+     - 0.677
+   * - tt
+     - 1.80
+     - 27
+     - 7.98401
+     - 8.00204
+     - 8.00824
+     - 0.303
+   * - tt
+     - 1.80
+     - 85
+     - 7.97267
+     - 8.00099
+     - 8.00343
+     - 0.384
+   * - ss, high passives
+     - 1.71
+     - -20
+     - 7.91205
+     - 8.00911
+     - 8.07510
+     - **2.036**
+   * - ss, high passives
+     - 1.71
+     - 27
+     - 7.95700
+     - 8.00518
+     - 8.02620
+     - 0.864
+   * - ss, high passives
+     - 1.71
+     - 85
+     - 7.94844
+     - 8.00204
+     - 8.00818
+     - 0.747
+   * - ff, low passives
+     - 1.89
+     - -20
+     - 7.99233
+     - 8.00175
+     - 8.00692
+     - 0.182
+   * - ff, low passives
+     - 1.89
+     - 27
+     - 7.99252
+     - 8.00093
+     - 8.00327
+     - 0.134
+   * - ff, low passives
+     - 1.89
+     - 85
+     - 7.98283
+     - 8.00062
+     - 8.00192
+     - 0.239
+   * - sf
+     - 1.80
+     - -20
+     - 7.98808
+     - 8.00219
+     - 8.00911
+     - 0.263
+   * - sf
+     - 1.80
+     - 27
+     - 7.98722
+     - 8.00106
+     - 8.00388
+     - 0.208
+   * - sf
+     - 1.80
+     - 85
+     - 7.97268
+     - 8.00065
+     - 8.00209
+     - 0.368
+   * - fs
+     - 1.80
+     - -20
+     - 7.92872
+     - 8.00959
+     - 8.06497
+     - **1.701**
+   * - fs
+     - 1.80
+     - 27
+     - 7.97071
+     - 8.00441
+     - 8.02078
+     - 0.626
+   * - fs
+     - 1.80
+     - 85
+     - 7.97022
+     - 8.00174
+     - 8.00668
+     - 0.456
+
+Two of the 15 points miss the 1 % row, both in the cold. The worst is ss with high passives at -20 C (2.04 %),
+where the larger resistor drop and the higher thresholds together squeeze the main device, and the next is fs at
+-20 C (1.70 %), where the fs section raises the nfet threshold. Every sweep rises steadily with OUT, so the least
+current is at 0.3 V and the largest at 1.5 V. The start sizes therefore do not meet the row, and the sizer, which
+is not built yet, will move the operating point. This note changes no size.
+
+The plan ("Ambient-light cancellation DAC and its sizer", section "Budgets", "Compliance") gives 0.95 % for ss at
+-20 C and names fs at -20 C as the worst case. We get 0.95 % at ss only with the kit's nominal passives: the same
+command with a copy of the limits file whose ss corner has no res and cap entries (``--limits`` pointing at that
+copy, run folder ``build/core_compliance_ss_nominal``) read 0.951 % at -20 C, 0.360 % at 27 C and 0.351 % at 85 C.
+With the high passives of the locked ss corner, ss is the worst corner.
+
+The swept figure is compared once with a second simulation in pytest
+(``test_sweep_agrees_with_three_operating_points``). At tt and 27 C a separate deck takes three .op points at 0.3,
+0.9 and 1.5 V, and their currents must agree with the sweep within 2e-5 of their value and the change within
+0.005 points.
+
+Mismatch of the core
+--------------------
+
+``make core-mismatch`` runs ``orgel-sizer core-mismatch`` on the schematic netlist ``build/netlist/dac_core.spice``.
+It is one ngspice run at the tt_mm section, 27 C, ``.option seed=1``, with 40 copies of dac_core in one deck. In
+tt_mm every instance draws its own threshold offset (nfet_01v8) and sheet and head resistance (res_high_po), so
+the copies are 40 independent samples, the reference branch of each copy included. Each copy has its own ideal
+1 uA into REF, VGF tied to REF and OUT held at 0.9 V, and the deck steers units 1 to 7 to OUT one after another.
+The current of unit k is I(code k) - I(code k-1), and unit 0 is I(code 0). Each unit is compared with IREF, so
+its figure holds the mismatch of the unit and of the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure (40 samples, seed 1)
+     - Mean (%)
+     - Sigma (%)
+   * - One unit against the reference, pooled over 320 units
+     - +0.041
+     - 0.351
+   * - Full scale against 8 x IREF
+     - +0.041
+     - 0.265
+
+The sigma of each unit position lies between 0.279 % (unit 6) and 0.430 % (unit 5). The largest single error is
++1.028 % (unit 5 of sample 5), and the full scale furthest from 8 uA is 7.95371 uA (-0.579 %, sample 4).
+
+We hold the unit's figure against an estimate from the kit's mismatch terms in models_global.spice of the combined
+models, with gm/ID = 22.1 /V and 1 + (gm + gmb) R = 5.54 from the .op of the hand calculation above.
+
+- Main device. sw_mm_vth0 of nfet_01v8 is 3.356e-3 V um, so sigma(VT) = 3.356 mV / sqrt(16 x 80) = 93.8 uV. Times
+  gm/ID and divided by the degeneration this is 0.037 % of the unit current.
+- Resistor. The sheet term of res_high_po (2.06e-2 over sqrt(w l)) gives 0.78 % for one 0.35 by 20 um segment,
+  and the head term (6.3e-2 over sqrt(w)) gives 10.6 % on the 718 ohm head. Weighted by their shares of the
+  20.9 kOhm segment they give 0.84 %, and eight segments in series 0.30 %. The degeneration passes
+  (gm + gmb) R / (1 + (gm + gmb) R) = 0.82 of it, 0.24 %.
+- One unit is then 0.245 %, and against its own mismatched reference sqrt(2) times that, 0.347 %, against 0.351 %
+  measured. The full scale, eight units over one reference, is expected at 0.260 % against 0.265 % measured.
+
+The resistor sets the spread, and about a fifth of its variance comes from the heads of the eight segments. pytest
+repeats this comparison with 16 samples and fails outside 0.7 to 1.4 times the estimate
+(``test_pooled_sigma_agrees_with_hand_estimate``).
+
+For the gain_error_mc row, a full-scale sigma of 0.27 % puts the 3 % limit more than ten sigma away from the mean,
+so the start sizes need no nine-part reference (the plan draws one where the unit spread exceeds 0.8 %). The
+earlier figure in the plan (0.32 % per unit and 0.23 % at full scale, 48 samples) is close to ours.
 
 Layout
 ======
@@ -379,11 +568,65 @@ Wiring
 - met3: one vertical line per net from each top-row half down to its track, and for the drains on down to the
   cascodes. REF rises from the reference's output cascode to the gates of the reference halves.
 
-Each output cascode joins its two drain contacts in a met1 strap, and that strap reaches the OUT bus through one
-via1 and nothing else, so that removing that via removes exactly one unit. We checked this once on a copy of the
-GDS with the one via1 under the output cascode of unit 3 deleted: ``signoff extract`` on that copy refused the
-match because one net of the layout holds a single nfet_01v8 source/drain that the schematic puts on OUT. The reference's gates sit on a piece of
-the gate bus of their own, and the two halves of VGF are joined over it in met2.
+Each output cascode joins its two drain contacts in a met1 strap, and that strap reaches the OUT bus through a
+2 x 2 array of via1 cuts. The reference's gates sit on a piece of the gate bus of their own, and the two halves of
+VGF are joined over it by a met2 jumper with a 2 x 2 via1 array at each end.
+
+Cuts
+----
+
+Every via that the assembly draws is an array of at least two cuts, so that one open cut in silicon costs no
+unit, no gate and no drain. The assembly sizes each array from the room of its landing, up to 2 x 2, and stops
+with an error when fewer than two cuts fit. Where nothing else is near, every landing takes 2 x 2. Over the bottom
+row the landings of the tracks may grow up to the met2 spacing of the tracks on either side, which at the present
+track pitch (about 0.77 um) also gives 2 x 2. The cut rules come from one table in the assembly (via.1a to via.5a,
+m2.4, m2.5, via2.1a to via2.5 and m3.4 of sky130).
+
+``orgel-sizer cuts`` reads the built GDS and follows every current path of every branch from metal polygon to
+metal polygon through the via1 and via2 cuts that join them:
+
+- from each drain stripe of the output cascode to OUT (REF for the reference branch),
+- from each drain stripe of the dump cascode to DUMP,
+- from the drain stripe of each main half to every source stripe of both cascodes,
+- from the gate contacts of each main half to VGF (REF for the reference branch).
+
+It counts the cuts of each hop and fails when any hop of any path holds fewer than two, or when the two ends are not
+connected. A GDS without the pin label it needs, without dac_core or that cannot be read stops it with an error.
+The same reading runs in pytest on every build. Its output for the current layout (``make`` then
+``orgel-sizer cuts``) is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Path
+     - Hops, in order
+     - Cuts in each hop
+   * - Output cascode drain to OUT (units) or REF (reference)
+     - via1 (units); via1, via2, via2, via1 (reference)
+     - 4
+   * - Dump cascode drain to DUMP
+     - via1
+     - 4
+   * - Main drain to the sources of either cascode
+     - via1, via2, via2, via1
+     - 4
+   * - Main gate to VGF, right-hand halves (across the jumper)
+     - via1, via1
+     - 4
+   * - Main gate to VGF, left-hand halves, and to REF
+     - none (one met1 bus)
+     -
+
+The contacts inside the device cells (licon and mcon) come from the generators of the PDK, which place a column of
+cuts along every 20 um and 10 um finger, and the cut check starts at the met1 of those cells.
+
+The fault drain_contact_open of the whole layout will remove every cut of one unit's path to OUT at one level, so
+that the whole unit is cut. We ran that case once on dac_core. A copy of the GDS with all four via1 cuts under the
+output cascode of unit 3 deleted failed the LVS match of ``signoff extract`` (port OUT lacks one nfet_01v8
+source/drain). A copy with three of the four deleted passed ``signoff extract`` and failed ``orgel-sizer cuts``
+(one via1 cut on unit 3's path to OUT). Extraction and LVS cannot tell one remaining cut from four, and the cut
+check can.
 
 Substrate and dummies
 ---------------------
@@ -511,3 +754,30 @@ machine (8 cores) the run ends with ``SIGNOFF OPEN`` in 8.1 s, and in 8.8 s when
    * - lef, rebuilt, goals, faults
      - N/A
      - No LEF, no rebuilt view, no goal and no fault is configured yet.
+
+Rows added by the second review
+-------------------------------
+
+The locked table gained three binding rows of the whole block. dac_core bears on each, but none can be judged
+before the block and its benches exist, so all three are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Row
+     - Limit
+     - Where dac_core stands
+   * - gain_error_mc
+     - Full-scale gain at OUT = 0.9 V within +/-3 % of 8 x IREF in every one of 40 mismatch samples.
+     - The reference's own mismatch enters the gain whole, which DNL and INL cannot see. The spread of dac_core at
+       its start sizes is given under Mismatch below.
+   * - temperature_step
+     - Full-scale gain within +/-3 % 60 s after a 20 K temperature step inside -20 to 85 C, with VGF starting at
+       its settled value for the old temperature.
+     - With VGF held at its 10 C value and the circuit at 30 C, dac_core read +5.3 % at tt (second review, case
+       1), so the gate-line filter of the block must bring VGF back within 60 s.
+   * - power_up
+     - Full-scale gain within +/-3 % 0.1 ms after FAST_START falls, with VGF and OUT starting at 0 V and
+       FAST_START held high until 1 ms after OUT reaches 0.9 V.
+     - Needs the FAST_START switch and the filter of the block, which do not exist yet.

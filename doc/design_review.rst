@@ -8,8 +8,8 @@ that test or run exists in the project and passes.
 
 At present the project contains only dac_core, which holds the eight steered units and the reference branch. The
 decoder, the cascode drivers, the gate-line filter, the FAST_START switch, the benches of the whole block and the
-sizer are not built yet. None of the tests or runs named below exists yet, and every row says what it is waiting
-for.
+sizer are not built yet. Of the tests and runs named below, only the cut check of case 5 of the second review
+exists, and every other row says what it is waiting for.
 
 
 Findings of the first review
@@ -127,11 +127,14 @@ filter), at tt unless the row says otherwise.
      - When the fingers share an internal node, opening the drain of one finger left the gain error practically
        unchanged. With four separate legs it moved by -3.1 %, which still passes from a start of +0.5 %. A 20 um
        drain has about 50 contact cuts.
-     - Every unit reaches OUT through a single via stack, and the fault removes that stack.
+     - The fault removes every cut of one unit's path to OUT at one level, so the whole unit is cut. The first
+       fix, a single via stack per unit, weakened the design so that the fault would be caught, and was replaced
+       (case 5 of the second review): every level of every unit's path holds at least two cuts.
      - The faulty copy simulated at tt, which must read close to -12.5 %.
-     - Not built yet. dac_core already draws one via1 from each output cascode's drain strap to OUT, and a copy
-       with the via of unit 3 deleted failed the LVS match of ``signoff extract`` (one net held that cascode's
-       drain apart from OUT). The simulation of the faulty copy needs the whole layout and the dc bench.
+     - Not built yet. dac_core draws 2 x 2 via1 cuts from each output cascode's drain strap to OUT, and
+       ``orgel-sizer cuts`` counts them. A copy with all four cuts under unit 3 deleted failed the LVS match of
+       ``signoff extract`` (port OUT lacks one nfet_01v8 source/drain). The fault and the simulation of the
+       faulty copy need the whole layout and the dc bench.
    * - 11
      - The Pelgrom bug can hide inside the fit.
      - medium
@@ -147,10 +150,12 @@ filter), at tt unless the row says otherwise.
 Cases from a second review
 ==========================
 
-A second review of the plan was filed as an issue. Its cases were found by reading the plan only, and neither that
-review nor the project has simulated them.
+A second review of the plan was filed as an issue with five cases, found by reading the plan. The plan now carries
+a fix for each (findings 12 to 16 of "Design review of the ambient DAC plan", section "Second review"), and the
+locked table gained three binding rows for them: gain_error_mc, temperature_step and power_up. The runs below were
+made on dac_core, the only part of the block that exists.
 
-The static part of case 1 was run once on the extracted dac_core (``build/extracted/dac_core.spice``) at tt in a
+Case 1. The static part was run once on the extracted dac_core (``build/extracted/dac_core.spice``) at tt in a
 scratch deck that holds the same sources as ``orgel-sizer core-steps`` at code 7. Settled at 10 C, REF (and with
 it VGF) sits at 0.74523 V, and settled at 30 C at 0.73113 V, so the reference gate moves by -0.70 mV/K. With the
 circuit at 30 C and VGF held at its 10 C value, I(OUT) reads 8.425 uA against 8.002 uA settled, a full-scale error
@@ -158,6 +163,21 @@ of +5.3 %. A 1.07 mV step of VGF at 30 C moves I(OUT) by 32 nA, so the transcond
 about 30 uS, lower than the 47 uS of the case because the units are degenerated more strongly. The case therefore
 holds for the start sizes, with +5.3 % instead of 9 %, against the 3 % limit. How long the error lasts depends on
 the filter, which does not exist yet, so the recovery has not been simulated.
+
+Case 2. ``make core-mismatch`` (40 samples of the schematic netlist at tt_mm, 27 C, seed 1) gave a sigma of
+0.351 % for one unit against the reference and 0.265 % for the full scale against 8 x IREF, with a mean of
++0.041 % for both. The estimate from the kit's mismatch terms is 0.347 % and 0.260 % (doc/ambient_dac.rst, section
+"Mismatch of the core"). The case's arithmetic holds for the plan's first-look spread of 1.5 to 1.8 %, but at the
+start sizes of dac_core the 3 % limit lies more than ten sigma from the mean, so the nine-part reference is not
+needed there.
+
+Case 5. The previous layout drew one via1 from each output cascode to OUT, single via1 and via2 cuts from each
+main drain to its cascodes, and one via1 at each end of the met2 jumper that carries the right half of VGF. The
+layout now draws 2 x 2 cuts at every via level (``orgel-sizer cuts`` counts 4 at every hop of every path), and a
+copy with only one of the four cuts under unit 3's output cascode left passed ``signoff extract`` and failed the
+cut check, so LVS alone would not have caught the single cut.
+
+Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist yet, and were not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -181,12 +201,57 @@ the filter, which does not exist yet, so the recovery has not been simulated.
        from an operating point at its own temperature.
      - Bias the filter element so that its resistance stays near its 85 C value over the whole temperature range.
        Add a bench that starts VGF at its value for another temperature and checks how the gain recovers.
-     - A bench that starts VGF at the value of another temperature and shows the gain recovering within the 3 %
-       limit.
-     - Not built yet, because the filter does not exist in the project. The rule (the filter must track
-       temperature, or a bench that starts VGF at the value of another temperature must show the gain recovering
-       within the 3 % limit) is carried in the descriptions of the pending rows for the schematic of the whole DAC
-       and for the gain_error row.
+     - The binding row temperature_step (gain within 3 % 60 s after a 20 K step, VGF starting at its value for
+       the old temperature) at 5 corners and 3 temperatures.
+     - Not built yet. The filter and the tempstep bench do not exist. The row temperature_step is listed in
+       signoff/pending, and the rule that the filter must track temperature is in the pending row of the whole
+       DAC's schematic.
+   * - 2
+     - Gain error leaves out mismatch.
+     - high
+     - With one plain unit as reference and a unit spread of 1.5 to 1.8 %, the full-scale gain, eight units over
+       that reference, spreads by about 1.9 %. Without any systematic error 6 to 12 % of chips then miss 3 %, while
+       every corner run passes, and DNL and INL cannot see a reference error.
+     - Draw the reference resistor from nine unit resistors where the spread needs it, add mismatch to the gain
+       budget, and hold 3 % in every mismatch sample.
+     - The binding row gain_error_mc (gain within 3 % in each of 40 samples).
+     - Still open and listed. The dc bench and the whole block do not exist, so gain_error_mc stays in
+       signoff/pending. At the start sizes the measured full-scale sigma is 0.265 % (above).
+   * - 3
+     - If OUT is low during FAST_START, the DAC starts about 3 LSB wrong and stays there.
+     - high
+     - Powered up at code 7 before the amplifier drives OUT, the eight main devices lose their drain voltage, and
+       about 4 pC of channel charge lands on VGF after FAST_START falls (70 mV on 57 pF, about 3 uA too much),
+       decaying only with the filter.
+     - Hold FAST_START high until OUT has been inside 0.3 V to 1.5 V for at least 1 ms, pulse it again after OUT
+       has left that range, and bench that order.
+     - The binding row power_up, whose bench releases OUT to 0.9 V only at 0.2 ms and holds FAST_START until
+       1.2 ms. The port table of the plan now states the order.
+     - Not built yet. FAST_START, the filter and the powerup bench do not exist. The row power_up is listed in
+       signoff/pending.
+   * - 4
+     - No bench ever raises FAST_START, so a switch that is too weak or never closes passes sign-off.
+     - high
+     - Every bench ties FAST_START low and starts from an operating point. A 30 MOhm switch leaves VGF 44 %
+       charged after 1 ms, and a switch that never closes leaves the DAC sinking almost nothing for hours when
+       cold, while every row passes.
+     - A power-up bench at all 15 corner and temperature points that starts VGF at 0 V, holds FAST_START high for
+       1 ms and requires the full scale within 3 % afterwards.
+     - The binding row power_up at 5 corners and 3 temperatures, starting with VGF and OUT at 0 V.
+     - Not built yet. The switch of a few megaohms at ss and -20 C belongs to the whole block. The row power_up is
+       listed in signoff/pending.
+   * - 5
+     - Each unit is limited to one via to OUT only so that a planted fault is caught.
+     - high
+     - One open via in silicon removes a whole unit (12.5 % of full scale, and a lost step for units 1 to 7),
+       while DRC, LVS and every row pass.
+     - At least two parallel vias at every level of each unit's connection to OUT, and drain_contact_open removes
+       all of them at one level.
+     - ``orgel-sizer cuts`` and its tests in pytest: every hop of every path of every branch (cascode drains to
+       OUT or REF and to DUMP, main drains to both cascodes, main gates to VGF or REF) holds at least two cuts. A
+       copy with one cut left on a path, and one with a path open, must fail.
+     - Fixed. Every hop holds four cuts. The fault drain_contact_open comes with the whole layout.
 
 We rate case 1 high, because the error is three times the gain limit and lasts for tens of minutes in ordinary
-use.
+use. Case 2 held for the first-look sizes by the plan's own figures, and does not bite at the start sizes of
+dac_core.

@@ -18,9 +18,17 @@ and install the package with its test requirements into it.
 | Main job: build dac_core from sizes.toml and sign it off | `make signoff` |
 | Tests: build every netlist and layout from source, then run pytest | `make test` |
 
-Other targets: `make` builds `build/netlist/dac_core.spice` and `build/gds/dac_core.gds`, `make core-steps`
-extracts the layout and prints the current of every unit at tt, 27 C, and `make lock` copies the locked
-specification from the shared folder. CI runs `.ci/run`, which calls `make test`, prints `signoff/pending`
+Other targets: `make` builds `build/netlist/dac_core.spice` and `build/gds/dac_core.gds`, and `make lock` copies
+the locked specification from the shared folder. Three runs measure dac_core on its own:
+
+| Target | What it prints |
+|---|---|
+| `make core-steps` | the current of every unit of the extracted core at tt, 27 C |
+| `make core-compliance` | the full-scale change from OUT = 0.3 V to 1.5 V of the extracted core at the five corners and three temperatures of the compliance row |
+| `make core-mismatch` | the spread of each unit against the reference and of the full scale, 40 samples of the schematic netlist at tt_mm |
+
+`.venv/bin/orgel-sizer cuts` counts the via cuts at every level of every current path of the built GDS and fails
+where a level holds fewer than two. CI runs `.ci/run`, which calls `make test`, prints `signoff/pending`
 whole and then runs `signoff run signoff/ambient_dac.toml`.
 
 ## Sign-off
