@@ -725,7 +725,8 @@ Sign-off
 ========
 
 ``signoff run signoff/ambient_dac.toml`` judges dac_core and the specification rows of the whole block. On this
-machine (8 cores) the run ends with ``SIGNOFF OPEN`` in 8.1 s, and in 8.8 s when held to two cores with taskset.
+machine (8 cores) the run on the layout with the cut arrays ends with ``SIGNOFF OPEN`` in 8.7 s, and in 8.1 s when
+held to two cores with taskset.
 
 .. list-table::
    :header-rows: 1
@@ -743,7 +744,7 @@ machine (8 cores) the run ends with ``SIGNOFF OPEN`` in 8.1 s, and in 8.8 s when
      - 99 devices and 20 ports match, in the port order of the configuration.
    * - pex
      - pass
-     - 1,399 fF of wiring capacitance, no wire resistance (parasitics "c").
+     - 1,413 fF of wiring capacitance, no wire resistance (parasitics "c").
    * - lock
      - pass
      - The limits and the pending list agree with the locked copies.

@@ -169,46 +169,51 @@ def _pin(layout, top, wiring, name):
     raise ToolError(f"the GDS has no {name} pin label")
 
 
-def _stripe_nodes(layout, top, wiring, cell_name, pick):
-    """Met1 nodes of the source or drain stripes (pick: 'source' or 'drain') of every placed piece of a cell"""
-    nodes = []
+def _devices(layout, top, cell_name):
+    """(geometry, transform to the top cell) of the device inside every placed piece of a branch cell"""
+    result = []
     for instance in top.each_inst():
         if instance.cell.name != cell_name:
             continue
         children = list(instance.cell.each_inst())
         if len(children) != 1:
             raise ToolError(f"{cell_name} should hold one device cell, not {len(children)}")
-        geometry = Geometry(layout, children[0].cell)
+        result.append((Geometry(layout, children[0].cell), instance.dcplx_trans * children[0].dcplx_trans))
+    return result
+
+
+def _node(layout, wiring, point, what):
+    node = wiring.node_at(MET1, point.to_itype(layout.dbu))
+    if node is None:
+        raise ToolError(f"{what} has no met1")
+    return node
+
+
+def _stripe_nodes(layout, top, wiring, cell_name, pick):
+    """Met1 nodes of the source or drain stripes (pick: 'source' or 'drain') of every placed piece of a cell"""
+    nodes = []
+    for geometry, transform in _devices(layout, top, cell_name):
         if not getattr(geometry, "stripes", None):
             raise ToolError(f"{cell_name} holds no source or drain stripes")
         stripes = geometry.stripes[0::2] if pick == "source" else geometry.stripes[1::2]
-        transform = instance.dcplx_trans * children[0].dcplx_trans
         for stripe in stripes:
             point = transform * db.DPoint(stripe.x, (stripe.y1 + stripe.y2) / 2)
-            node = wiring.node_at(MET1, point.to_itype(layout.dbu))
-            if node is None:
-                raise ToolError(f"a {pick} stripe of {cell_name} has no met1")
-            nodes.append(node)
+            nodes.append(_node(layout, wiring, point, f"a {pick} stripe of {cell_name}"))
     return nodes
 
 
-def _gate_nodes(layout, top, wiring, cell_name):
-    """Met1 nodes of the gate contacts on the side of each placed main half that faces the gate bus"""
-    pieces = [instance for instance in top.each_inst() if instance.cell.name == cell_name]
-    middle = top.dbbox().center().y
+def _gate_nodes(layout, top, wiring, cell_name, middle):
+    """Met1 nodes of the gate contacts on the side of each placed main half that faces the gate bus at y = middle"""
     nodes = []
-    for instance in pieces:
-        device = next(instance.cell.each_inst())
-        geometry = Geometry(layout, device.cell)
-        transform = instance.dcplx_trans * device.dcplx_trans
-        points = [transform * box.center() for box in geometry.gates_top + geometry.gates_bottom]
+    for geometry, transform in _devices(layout, top, cell_name):
+        points = [transform * box.center() for box in getattr(geometry, "gates_top", [])
+                  + getattr(geometry, "gates_bottom", [])]
+        if not points:
+            raise ToolError(f"{cell_name} holds no gate contacts")
         nearest = min(abs(point.y - middle) for point in points)
         for point in points:
-            if abs(abs(point.y - middle) - nearest) < 0.5:
-                node = wiring.node_at(MET1, point.to_itype(layout.dbu))
-                if node is None:
-                    raise ToolError(f"a gate contact of {cell_name} has no met1")
-                nodes.append(node)
+            if abs(point.y - middle) < nearest + 0.5:
+                nodes.append(_node(layout, wiring, point, f"a gate contact of {cell_name}"))
     return nodes
 
 
@@ -226,6 +231,13 @@ def current_paths(gds):
             pins[name] = _pin(layout, top, wiring, name)
         return pins[name]
 
+    # The gate bus runs between the two rows of main halves.
+    rows = db.DBox()
+    for instance in top.each_inst():
+        if instance.cell.name.endswith("_main"):
+            rows += instance.dbbox()
+    middle = rows.center().y
+
     paths = {}
     for branch in core.branches():
         who = branch_name(branch)
@@ -236,7 +248,7 @@ def current_paths(gds):
             for number, node in enumerate(drains):
                 paths[(who, f"{kind} drain {number + 1} to {net}")] = wiring.hops(node, pin(net))
 
-        gates = _gate_nodes(layout, top, wiring, branch_cell_name(branch, "main"))
+        gates = _gate_nodes(layout, top, wiring, branch_cell_name(branch, "main"), middle)
         net = core.main_gate_net(branch)
         if not gates:
             paths[(who, f"main gate to {net}")] = None
