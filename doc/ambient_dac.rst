@@ -618,8 +618,9 @@ The same reading runs in pytest on every build. Its output for the current layou
      - none (one met1 bus)
      -
 
-The contacts inside the device cells (licon and mcon) come from the generators of the PDK, which place a column of
-cuts along every 20 um and 10 um finger, and the cut check starts at the met1 of those cells.
+The contacts inside the device cells come from the generators of the PDK, which place a column of cuts along each
+source and drain stripe (58 licon and 55 mcon on each stripe of a main half, 29 and 27 on each stripe of a
+cascode, counted in the built device cells). The cut check starts at the met1 of those cells.
 
 The fault drain_contact_open of the whole layout will remove every cut of one unit's path to OUT at one level, so
 that the whole unit is cut. We ran that case once on dac_core. A copy of the GDS with all four via1 cuts under the
