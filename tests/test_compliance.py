@@ -156,8 +156,7 @@ def spot_currents(netlist, folder):
     sizes = load(SIZES)
     levels = [0.3, 0.9, 1.5]
     lines = spice.header("three operating points of dac_core at code 7", spice.model_cards("tt"), netlist, 27)
-    lines += ["VDD vdd 0 1.8", f"VC vc 0 {sizes.vc}", f"IREF vdd ref {sizes.iref_ua}u", "VGF ref vgf 0",
-              f"VOUT out 0 {levels[0]}", "VDUMP dump 0 1.8", *spice.gate_sources(core.UNITS - 1, sizes.vc),
+    lines += [*spice.bias(1.8, sizes.vc, sizes.iref_ua, out=levels[0]), *spice.gate_sources(core.UNITS - 1, sizes.vc),
               spice.core_instance("XCORE"), ".control"]
     for index, level in enumerate(levels):
         lines += [f"alter VOUT dc = {level}", "destroy all", "op", f"let spot{index} = -i(VOUT) * 1e6",

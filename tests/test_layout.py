@@ -20,15 +20,30 @@ def built(tmp_path_factory):
     return build.build(SIZES, folder / "gds" / "dac_core.gds", work=folder / "work")
 
 
-def shifted_copy(gds, target, cell_name, index, dx):
-    """Copy of the GDS with one placed piece of cell_name moved by dx um."""
+def edited_copy(gds, target, edit):
+    """Copy of the GDS after edit(layout, top cell)"""
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell("dac_core")
-    pieces = [instance for instance in top.each_inst() if instance.cell.name == cell_name]
-    pieces[index].transform(db.DTrans(dx, 0.0))
+    edit(layout, layout.cell(core.CELL))
     layout.write(str(target))
     return target
+
+
+def shifted_copy(gds, target, cell_name, index, dx):
+    """Copy of the GDS with one placed piece of cell_name moved by dx um."""
+    def shift(layout, top):
+        pieces = [instance for instance in top.each_inst() if instance.cell.name == cell_name]
+        pieces[index].transform(db.DTrans(dx, 0.0))
+    return edited_copy(gds, target, shift)
+
+
+def without_pieces(gds, target, cell_names):
+    """Copy of the GDS with every placed piece of the named cells removed"""
+    def remove(layout, top):
+        for instance in list(top.each_inst()):
+            if instance.cell.name in cell_names:
+                instance.delete()
+    return edited_copy(gds, target, remove)
 
 
 # CENTROIDS
@@ -63,26 +78,14 @@ def test_worst_miss_first_in_both_orders(built, tmp_path, order):
 
 
 def test_missing_half_is_a_miss(built, tmp_path):
-    layout = db.Layout()
-    layout.read(str(built))
-    top = layout.cell("dac_core")
-    for instance in list(top.each_inst()):
-        if instance.cell.name == "dac_core_unit6_res":
-            instance.delete()
-    layout.write(str(tmp_path / "cut.gds"))
-    misses = inspect.centroid_misses(inspect.placements(tmp_path / "cut.gds"))
+    copy = without_pieces(built, tmp_path / "cut.gds", {"dac_core_unit6_res"})
+    misses = inspect.centroid_misses(inspect.placements(copy))
     assert misses == ["unit6 res: not placed"]
 
 
 def test_missing_branch_is_named(built, tmp_path):
-    layout = db.Layout()
-    layout.read(str(built))
-    top = layout.cell("dac_core")
-    for instance in list(top.each_inst()):
-        if instance.cell.name in ("dac_core_unit5_main", "dac_core_unit5_res"):
-            instance.delete()
-    layout.write(str(tmp_path / "no_unit5.gds"))
-    misses = inspect.centroid_misses(inspect.placements(tmp_path / "no_unit5.gds"))
+    copy = without_pieces(built, tmp_path / "no_unit5.gds", {"dac_core_unit5_main", "dac_core_unit5_res"})
+    misses = inspect.centroid_misses(inspect.placements(copy))
     assert misses == ["unit5 main: not placed", "unit5 res: not placed"]
 
 
@@ -102,20 +105,18 @@ def hop(paths, who, name, position):
 
 def without_cuts(gds, target, boxes):
     """Copy of the GDS with the top-level cut shapes at the given boxes deleted"""
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(core.CELL)
     wanted = {(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)) for b in boxes}
-    deleted = 0
-    for layer in (VIA1, VIA2):
-        for shape in list(top.shapes(layout.find_layer(*layer)).each()):
-            box = shape.dbbox()
-            if (round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)) in wanted:
-                shape.delete()
-                deleted += 1
-    assert deleted == len(boxes)
-    layout.write(str(target))
-    return target
+
+    def remove(layout, top):
+        deleted = 0
+        for layer in (VIA1, VIA2):
+            for shape in list(top.shapes(layout.find_layer(*layer)).each()):
+                box = shape.dbbox()
+                if (round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)) in wanted:
+                    shape.delete()
+                    deleted += 1
+        assert deleted == len(boxes)
+    return edited_copy(gds, target, remove)
 
 
 def test_every_path_has_two_cuts_a_level(built):
@@ -176,24 +177,19 @@ def test_vgf_jumper_cuts_counted(built, tmp_path):
 
 
 def test_gds_without_out_label_fails(built, tmp_path):
-    layout = db.Layout()
-    layout.read(str(built))
-    top = layout.cell(core.CELL)
-    for shape in list(top.shapes(layout.find_layer(69, 5)).each()):
-        if shape.is_text() and shape.text.string == "OUT":
-            shape.delete()
-    layout.write(str(tmp_path / "no_out.gds"))
+    def unlabel(layout, top):
+        for shape in list(top.shapes(layout.find_layer(69, 5)).each()):
+            if shape.is_text() and shape.text.string == "OUT":
+                shape.delete()
+    copy = edited_copy(built, tmp_path / "no_out.gds", unlabel)
     with pytest.raises(ToolError, match="no OUT pin label"):
-        inspect.current_paths(tmp_path / "no_out.gds")
+        inspect.current_paths(copy)
 
 
 def test_gds_without_core_cell_fails(built, tmp_path):
-    layout = db.Layout()
-    layout.read(str(built))
-    layout.cell(core.CELL).name = "other_top"
-    layout.write(str(tmp_path / "renamed.gds"))
+    copy = edited_copy(built, tmp_path / "renamed.gds", lambda layout, top: setattr(top, "name", "other_top"))
     with pytest.raises(ToolError, match="has no cell dac_core"):
-        inspect.current_paths(tmp_path / "renamed.gds")
+        inspect.current_paths(copy)
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02 cut short")
     with pytest.raises(ToolError, match="cannot read"):

@@ -126,8 +126,7 @@ def unit_operating_point(netlist, folder):
     device = "m.xcore.xm0.msky130_fd_pr__nfet_01v8"
     segment = "r.xcore.xr0_0.x0"
     lines = spice.header("one unit of dac_core at tt, 27 C", spice.model_cards("tt"), netlist, 27)
-    lines += ["VDD vdd 0 1.8", f"VC vc 0 {sizes.vc}", f"IREF vdd ref {sizes.iref_ua}u", "VGF ref vgf 0",
-              "VOUT out 0 0.9", "VDUMP dump 0 1.8", *spice.gate_sources(0, sizes.vc), spice.core_instance("XCORE"),
+    lines += [*spice.bias(1.8, sizes.vc, sizes.iref_ua), *spice.gate_sources(0, sizes.vc), spice.core_instance("XCORE"),
               ".control", "op", f"let gm = @{device}[gm]", f"let gmbs = @{device}[gmbs]", f"let id = @{device}[id]",
               "let source = v(xcore.s0)", f"let head = @{segment}.rhead[resistance]",
               f"let body = @{segment}.rbody[resistance]", "echo unit 0 $&gm $&gmbs $&id $&source $&head $&body",

@@ -99,6 +99,17 @@ def header(title, models, netlist, temp, options=()):
     return [f"* {title}", *models, f".include {netlist}", ".option num_threads=1", *options, f".temp {temp:g}"]
 
 
+def bias(vdd, vc, iref_ua, out=OUT_LEVEL, dump=DUMP_LEVEL):
+    """Supply, cascode bias, reference current with VGF tied to REF, and the held OUT and DUMP of one dac_core"""
+    return ["* SUPPLIES AND BIAS",
+            f"VDD vdd 0 {vdd}",
+            f"VC vc 0 {vc}",
+            f"IREF vdd ref {iref_ua:g}u",
+            "VGF ref vgf 0",
+            f"VOUT out 0 {out}",
+            f"VDUMP dump 0 {dump}"]
+
+
 def gate_sources(code, vc):
     """Cascode gate sources of units 1 to 7: units up to code to OUT, the rest to DUMP."""
     lines = []

@@ -59,13 +59,7 @@ def worst(steps):
 def deck(netlist, models, vc, iref_ua):
     lines = spice.header(f"{MARKER}: {CELL} steered code by code at tt, 27 C", models, netlist, 27)
     lines += ["",
-              "* SUPPLIES AND BIAS",
-              f"VDD vdd 0 {spice.VDD}",
-              f"VC vc 0 {vc}",
-              f"IREF vdd ref {iref_ua:g}u",
-              "VGF ref vgf 0",
-              f"VOUT out 0 {spice.OUT_LEVEL}",
-              f"VDUMP dump 0 {spice.DUMP_LEVEL}",
+              *spice.bias(spice.VDD, vc, iref_ua),
               "",
               "* CASCODE GATES AT CODE 0",
               *spice.gate_sources(0, vc),
