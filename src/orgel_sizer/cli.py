@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import compliance, mismatch, steps
+from . import compliance, core, mismatch, steps
 from .sizes import SizesError
 from .tools import ToolError
 
@@ -35,6 +35,22 @@ def _cuts(args):
     return 1 if misses else 0
 
 
+def _coverage(args):
+    from .layout import assemble, inspect
+    table = inspect.channel_coverage(args.gds)
+    levels = list(inspect.COVERAGE_LEVELS)
+    print(f"{'branch':<7} " + " ".join(f"{level:>6}" for level in levels) + "   % of main channel area under metal")
+    for branch in core.branches():
+        who = assemble.branch_name(branch)
+        print(f"{who:<7} " + " ".join(f"{100 * table[who][level]:6.2f}" for level in levels))
+    misses = inspect.coverage_misses(table)
+    for miss in misses:
+        print(f"MISS {miss}")
+    if not misses:
+        print(f"every level is within {100 * inspect.COVERAGE_LIMIT:g} % of channel area across the branches")
+    return 1 if misses else 0
+
+
 def _core_steps(args):
     return steps.main(args)
 
@@ -57,6 +73,10 @@ def main(argv=None):
     command = commands.add_parser("cuts", help="count the cuts at each level of every current path in a dac_core GDS")
     command.add_argument("--gds", default="build/gds/dac_core.gds")
     command.set_defaults(handler=_cuts)
+
+    command = commands.add_parser("coverage", help="share of each branch's main channel under met1, met2 and met3")
+    command.add_argument("--gds", default="build/gds/dac_core.gds")
+    command.set_defaults(handler=_coverage)
 
     command = commands.add_parser("core-steps", help="per-unit currents of an extracted dac_core at tt, 27 C")
     steps.add_arguments(command)

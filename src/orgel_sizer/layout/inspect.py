@@ -291,3 +291,88 @@ def cut_table(paths):
             key = (who, kind, position, hop.level)
             table[key] = min(table.get(key, hop.count), hop.count)
     return table
+
+
+# METAL OVER THE MAIN CHANNELS
+POLY = (66, 20)
+DIFFUSION = (65, 20)
+COVERAGE_LEVELS = {"met1": MET1, "met2": MET2, "met3": MET3}
+COVERAGE_LIMIT = 0.01       # of channel area, most against least covered branch
+
+
+def _merged(layout, cell, layer):
+    """Merged shapes of one layer in cell and everything below it; empty when the layer is absent"""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def channels(layout, top):
+    """{branch name: [channel of each placed main half, in top-cell database units]}"""
+    found = {}
+    for instance in top.each_inst():
+        match = BRANCH_CELL.match(instance.cell.name)
+        if not match or match.group(2) != "main":
+            continue
+        wrapper = instance.cell
+        children = list(wrapper.each_inst())
+        if len(children) != 1:
+            raise ToolError(f"{wrapper.name} should hold one device cell, not {len(children)}")
+        device = children[0].cell
+
+        poly = _merged(layout, device, POLY)
+        diffusion = _merged(layout, device, DIFFUSION)
+        for what, layer, region in (("poly", POLY, poly), ("diffusion", DIFFUSION, diffusion)):
+            if region.is_empty():
+                raise ToolError(f"{device.name} in {wrapper.name} has no {what} ({layer[0]}/{layer[1]}), "
+                                f"so its channel area is zero")
+        channel = poly & diffusion
+        if channel.is_empty():
+            raise ToolError(f"poly crosses no diffusion in {device.name} of {wrapper.name}, "
+                            f"so its channel area is zero")
+
+        for outer in instance.cell_inst.each_cplx_trans():
+            for inner in children[0].cell_inst.each_cplx_trans():
+                found.setdefault(match.group(1), []).append(channel.transformed(outer * inner))
+    return found
+
+
+def channel_coverage(gds):
+    """{branch name: {level: metal area over the channels of both main halves / their channel area}}"""
+    layout, top = read(gds)
+    found = channels(layout, top)
+    metals = {level: _merged(layout, top, layer) for level, layer in COVERAGE_LEVELS.items()}
+    table = {}
+    for branch in core.branches():
+        who = branch_name(branch)
+        halves = found.get(who)
+        if not halves:
+            raise ToolError(f"{gds} places no main halves of {who} ({branch_cell_name(branch, 'main')})")
+        area = sum(half.area() for half in halves)
+        table[who] = {level: sum((half & metal).area() for half in halves) / area
+                      for level, metal in metals.items()}
+    return table
+
+
+def coverage_misses(table, limit=COVERAGE_LIMIT):
+    """Levels whose most and least covered branches differ by more than limit of channel area, widest first"""
+    if not table:
+        raise ToolError("no branch channels to compare")
+    order = {branch_name(branch): n for n, branch in enumerate(core.branches())}
+
+    def rank(who):
+        return (order.get(who, len(order)), who)
+
+    misses = []
+    for position, level in enumerate(COVERAGE_LEVELS):
+        most = min(table, key=lambda who: (-table[who][level], rank(who)))
+        least = min(table, key=lambda who: (table[who][level], rank(who)))
+        spread = table[most][level] - table[least][level]
+        # Fractions are ratios of whole database units, so a margin far below one unit only absorbs rounding.
+        if spread > limit + 1e-12:
+            misses.append((-spread, position,
+                           f"{level}: spread {100 * spread:.2f} % of channel area, most covered {most} "
+                           f"{100 * table[most][level]:.2f} %, least covered {least} "
+                           f"{100 * table[least][level]:.2f} %"))
+    return [text for *_, text in sorted(misses)]

@@ -28,7 +28,9 @@ the locked specification from the shared folder. Three runs measure dac_core on 
 | `make core-mismatch` | the spread of each unit against the reference and of the full scale, 40 samples of the schematic netlist at tt_mm |
 
 `.venv/bin/orgel-sizer cuts` counts the via cuts at every level of every current path of the built GDS and fails
-where a level holds fewer than two. CI runs `.ci/run`, which calls `make test`, prints `signoff/pending`
+where a level holds fewer than two. `.venv/bin/orgel-sizer coverage` prints the share of each branch's main
+channel under met1, met2 and met3 and fails where the most and least covered branch of one level lie more than
+1 % of channel area apart. CI runs `.ci/run`, which calls `make test`, prints `signoff/pending`
 whole and then runs `signoff run signoff/ambient_dac.toml`.
 
 ## Sign-off
