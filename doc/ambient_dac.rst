@@ -89,7 +89,7 @@ by the sizer, and both the schematic and the layout read them from there.
      - Four fingers of 10 um
    * - Degeneration (res_high_po_0p35)
      - 0.35 um by 160 um
-     - Eight segments of 20 um, four beside each half of the main device
+     - Eight segments of 20 um, four under each half of the main device
    * - Cascode bias VC
      - 0.8 V
      - A source in the testbenches of dac_core
@@ -533,14 +533,15 @@ terminals from the generated cells, so a new set of sizes needs no change to the
      - nfet_01v8, w 20, l 16, nf 2
      - Half of a main device, 18 placed
    * - dac_res_half
-     - res_high_po_0p35, l 20, nx 4
-     - Four straight segments, joined in series by met1 jumpers, 18 placed
+     - res_high_po_0p35, l 20, nx 6
+     - Four straight segments joined in series by met1 jumpers, between two dummy segments, turned to run under
+       a main half, 18 placed
    * - dac_cascode
      - nfet_01v8, w 10, l 2, nf 4, no bottom gate contacts
      - Output and dump cascodes, 18 placed
    * - dac_dummy
-     - nfet_01v8, w 20, l 16, nf 1
-     - One finger at each end of each row, gate, source and drain on VSS
+     - nfet_01v8, w 20, l 1, nf 1
+     - One short finger at each end of each row, gate, source and drain on VSS
 
 The resistor segments are drawn straight rather than as the generator's snake. The snake extracts at
 L = 152.46 um for a drawn 160 um, because its contact heads are not counted as body, and LVS then disagrees with
@@ -549,38 +550,131 @@ the schematic. Straight segments extract at exactly their drawn length.
 Floorplan
 ---------
 
-The main devices and resistors form two rows of nine columns, 39.28 um apart. Each column holds one half of a
-unit, with its four resistor segments beside the main device. The top row carries, from left to right, units
-7, 5, 3, 1, the reference, 0, 2, 4 and 6, and the bottom row the same order reversed. Every unit therefore has
-one half at column c of the top row and the other at column 8 - c of the bottom row, and the centroids of its
-two main halves and of its two resistor halves fall on the centres of those arrays. The reference has both halves
-in the centre column. The cascodes of each branch sit below the column of its top-row half, with the output and
-dump cascode side by side. They are not split, because their mismatch reaches the output current only through the
-output resistance of the main device.
+The main halves form three rows of six columns. Half (r, c) pairs with half (2 - r, 5 - c), so the two halves of
+every branch are point-symmetric about the array centre, and the reference takes the centre pair of the middle
+row. Each resistor group is turned to run under its own main half, so the main halves and the resistor groups
+form two arrays with the same centre and the same pairing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Row
+     - Column 0
+     - Column 1
+     - Column 2
+     - Column 3
+     - Column 4
+     - Column 5
+   * - Top
+     - 7
+     - 3
+     - 1
+     - 0
+     - 2
+     - 6
+   * - Middle
+     - 5
+     - 4
+     - reference
+     - reference
+     - 4
+     - 5
+   * - Bottom
+     - 6
+     - 2
+     - 0
+     - 1
+     - 3
+     - 7
+
+The 18 cascodes sit in one row under the array, the output and dump cascode of each branch side by side, in the
+order 7, 5, 3, 1, reference, 0, 2, 4, 6 from the left. The reference pair has its output cascode on the right, next
+to that of unit 0, so that VC joins the two gates in met1. The cascodes are not split, because their mismatch
+reaches the output current only through the output resistance of the main device.
+
+Every row starts and ends with a one-finger dummy (L = 1 um) at the same distance as the halves are from each
+other, so every finger of every main half sees the same neighbour on both sides. Each resistor group holds a
+dummy segment on each side of its four active ones, so every active segment lies between two segments.
+
+A p+ tap strip of 0.5 um runs under every resistor row and joins the guard ring. It keeps every n-diffusion within
+15 um of a p-tap (LU.2) and carries VSS to the resistor ends and dummies. The ring (0.6 um) surrounds the cell at
+0.4 um from the outermost cells, the same distance as the strips keep from the main halves below them.
+
+The assembly (layout/assemble.py) runs in steps: the floorplan, which computes every coordinate, the tracks and a
+gap and slot for every line, then place, ring and taps, dummy ties, gates, resistors, tracks, lines and cascodes,
+each a function of its own. The layers sit in one map and the widths and spacings in one named table (Rules), and
+a via, contact row, track set or line set that cannot fit stops the build with an error.
 
 Wiring
 ------
 
-- met1: device contacts, gate bridges, the gate bus VGF between the rows, resistor jumpers, drain straps of the
-  cascodes, and the VSS line in the channel above the cascodes.
-- met2: tracks over the bottom row (one for the drain, the source and the resistor midpoint of each unit, 24 in
-  all, plus two for the reference), the source line of each cascode pair, and the OUT and DUMP buses.
-- met3: one vertical line per net from each top-row half down to its track, and for the drains on down to the
-  cascodes. REF rises from the reference's output cascode to the gates of the reference halves.
+- met1: device contacts, one gate bridge over the top gate contacts of each run of halves on the same gate net,
+  resistor joins, risers from the resistor ends in the gap left of each half, drain straps of the cascodes and the
+  gate ties to VSS.
+- met2: twelve tracks over every row of main halves (the drain and the source of each half of that row) and six
+  over every resistor row (the midpoint X of each group), all running the full width of the array, the drain
+  track of each branch over the cascodes, and the OUT and DUMP buses.
+- met3: vertical lines in the gaps between the columns, one per net, joining the tracks of the two halves of a
+  branch and running on to the cascodes for the drains. Two VGF lines join the gate bridges of the three rows at
+  both ends of the array, and REF runs from the bridge of the reference halves down to the drain strap of its
+  output cascode.
 
-Each output cascode joins its two drain contacts in a met1 strap, and that strap reaches the OUT bus through a
-2 x 2 array of via1 cuts. The reference's gates sit on a piece of the gate bus of their own, and the two halves of
-VGF are joined over it by a met2 jumper with a 2 x 2 via1 array at each end.
+The lines are packed into slots of 0.65 um, and the gap between columns follows from the slots that the packing
+needs, four at the start sizes, so that no line lies over the poly of either neighbour. In the middle row, where
+each branch has both halves, the twelve tracks carry the drain and the source of each half separately, joined by
+a short line, so that every drain, source and midpoint node of every branch runs on exactly two full-width tracks.
+
+Metal over the channels
+-----------------------
+
+Each half is crossed by the same twelve full-width met2 tracks at the same heights, every via landing sits on a
+source or drain stripe or in a gap, and the lines keep off the poly, so the metal over the channel is the same for
+every branch. ``orgel-sizer coverage`` reads the built GDS, takes the channel of every main half as poly over
+diffusion of its device, and reports the fraction of each branch's channel area that each metal level covers. It
+fails when two branches differ by more than 1 % of channel area at any level. pytest runs it on every build, and
+on a copy with one met2 strip of 1.02 % of one unit's channel area added, which must fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Branch
+     - met1 (%)
+     - met2 (%)
+     - met3 (%)
+   * - Units 0 to 7 and reference, this layout
+     - 0.00
+     - 18.00
+     - 0.00
+   * - Unit 0, previous floorplan
+     - 0.06
+     - 18.08
+     - 0.42
+   * - Unit 7, previous floorplan
+     - 0.06
+     - 2.34
+     - 0.46
+   * - Reference, previous floorplan
+     - 0.06
+     - 19.57
+     - 1.01
+
+In the previous floorplan the met2 tracks ran over the bottom row only, so the coverage fell unit by unit in the
+thermometer order (17.24 points from the reference to unit 7). The figures of the previous floorplan are the output
+of the same command on the layout of commit 723685d. Every branch now reads the same to the last digit.
+
+The full-width tracks raise the wiring capacitance. signoff's extraction gives 1,959 fF in all, against 1,413 fF
+for the previous floorplan. The settling bench of the whole block will show whether it costs anything.
 
 Cuts
 ----
 
 Every via that the assembly draws is an array of at least two cuts, so that one open cut in silicon costs no
 unit, no gate and no drain. The assembly sizes each array from the room of its landing, up to 2 x 2, and stops
-with an error when fewer than two cuts fit. Where nothing else is near, every landing takes 2 x 2. Over the bottom
-row the landings of the tracks may grow up to the met2 spacing of the tracks on either side, which at the present
-track pitch (about 0.77 um) also gives 2 x 2. The cut rules come from one table in the assembly (via.1a to via.5a,
-m2.4, m2.5, via2.1a to via2.5 and m3.4 of sky130).
+with an error when fewer than two cuts fit. Landings on a source or drain stripe, a met1 riser or a met3 line are
+two cuts one above the other, because the stripes are 0.23 um wide and the lines 0.33 um. The cut rules come from
+one table in the assembly (via.1a to via.5a, m2.4, m2.5, via2.1a to via2.5 and m3.4 of sky130).
 
 ``orgel-sizer cuts`` reads the built GDS and follows every current path of every branch from metal polygon to
 metal polygon through the via1 and via2 cuts that join them:
@@ -588,12 +682,13 @@ metal polygon through the via1 and via2 cuts that join them:
 - from each drain stripe of the output cascode to OUT (REF for the reference branch),
 - from each drain stripe of the dump cascode to DUMP,
 - from the drain stripe of each main half to every source stripe of both cascodes,
-- from the gate contacts of each main half to VGF (REF for the reference branch).
+- from the top gate contacts of each main half to VGF (REF for the reference branch).
 
 It counts the cuts of each hop and fails when any hop of any path holds fewer than two, or when the two ends are not
 connected. A GDS without the pin label it needs, without dac_core or that cannot be read stops it with an error.
-The same reading runs in pytest on every build. Its output for the current layout (``make`` then
-``orgel-sizer cuts``) is:
+The same reading runs in pytest on every build. Where two routes join the same ends (the gate bridges of the top
+and bottom rows reach VGF through both VGF lines) it counts the shortest. Its output for the current layout
+(``make`` then ``orgel-sizer cuts``) is:
 
 .. list-table::
    :header-rows: 1
@@ -602,50 +697,90 @@ The same reading runs in pytest on every build. Its output for the current layou
    * - Path
      - Hops, in order
      - Cuts in each hop
-   * - Output cascode drain to OUT (units) or REF (reference)
-     - via1 (units); via1, via2, via2, via1 (reference)
+   * - Output cascode drain to OUT (units)
+     - via1
      - 4
+   * - Output cascode drain to REF (reference)
+     - via1, via2, via2, via1
+     - 2
    * - Dump cascode drain to DUMP
      - via1
      - 4
    * - Main drain to the sources of either cascode
      - via1, via2, via2, via1
-     - 4
-   * - Main gate to VGF, right-hand halves (across the jumper)
-     - via1, via1
-     - 4
-   * - Main gate to VGF, left-hand halves, and to REF
-     - none (one met1 bus)
+     - 2
+   * - Main gate to VGF, middle and bottom rows
+     - via1, via2, via2, via1
+     - 2
+   * - Main gate to VGF, top row, and to REF
+     - none (the labelled bridge)
      -
+
+The previous floorplan had four cuts in every hop. The narrow landings of this one hold the two that the rule asks
+for.
 
 The contacts inside the device cells come from the generators of the PDK, which place a column of cuts along each
 source and drain stripe (58 licon and 55 mcon on each stripe of a main half, 29 and 27 on each stripe of a
 cascode, counted in the built device cells). The cut check starts at the met1 of those cells.
 
 The fault drain_contact_open of the whole layout will remove every cut of one unit's path to OUT at one level, so
-that the whole unit is cut. We ran that case once on dac_core. A copy of the GDS with all four via1 cuts under the
-output cascode of unit 3 deleted failed the LVS match of ``signoff extract`` (port OUT lacks one nfet_01v8
-source/drain). A copy with three of the four deleted passed ``signoff extract`` and failed ``orgel-sizer cuts``
-(one via1 cut on unit 3's path to OUT). Extraction and LVS cannot tell one remaining cut from four, and the cut
-check can.
+that the whole unit is cut. We ran that case once on dac_core, on the previous floorplan. A copy of the GDS with
+all four via1 cuts under the output cascode of unit 3 deleted failed the LVS match of ``signoff extract`` (port
+OUT lacks one nfet_01v8 source/drain). A copy with three of the four deleted passed ``signoff extract`` and failed
+``orgel-sizer cuts`` (one via1 cut on unit 3's path to OUT). Extraction and LVS cannot tell one remaining cut from
+four, and the cut check can.
 
-Substrate and dummies
----------------------
+Resistor dummies
+----------------
 
-A p+ tap ring (0.6 um, licon, li, mcon and met1) surrounds the cell 2 um from the outermost devices and is VSS.
-The first DRC run failed LU.2 (every n-diffusion within 15 um of a p-tap) at 148 places, so two tap strips of
-0.5 um run across the whole cell, one under the gate bus between the rows (joined to the ring in li) and one in
-the channel under the VSS line. Each row ends in a one-finger dummy at both sides, covered by a met1 plate that
-ties its gate, source and drain to the ring.
+The first and last segment of every resistor group are dummies. Their terminals run in met1 to the tap strip below
+the group, the top one through a strap along its own body, so both ends of every dummy are on VSS. In the run of
+``signoff extract`` on this layout, the extracted netlist holds 108 res_high_po segments, of which 36 have both
+terminals and the body on VSS, and LVS matches 99 devices as before (netgen leaves out devices whose terminals are
+all on one net). pytest follows the metal from both terminals of every dummy segment to the VSS pin
+(``test_resistor_dummies_tied_to_vss``) and fails on a copy with the tie of one dummy cut.
 
 Area
 ----
 
-The cell measures 393.83 um by 73.78 um, 29,057 um2. Of that, the main halves take 12,472 um2, the resistor
-halves 1,662 um2, the cascodes 1,850 um2 and the dummies 1,408 um2 (bounding boxes of the placed cells). This
-first floorplan is larger than the 20,000 um2 that the whole block may take. The row height follows the straight
-resistor segments (24.56 um against 20.92 um for a main half), and the cascode row uses about half of its length.
-The area row stays open until the whole block is laid out.
+``orgel-sizer layout`` writes ``build/gds/dac_core.area.json`` beside the GDS: the cell's width, height and area,
+the count and box area of each part, the fill and the floorplan figures that set them (gap between columns, line
+slots, track counts). The sizer can read it with ``orgel_sizer.layout.build.read_area`` to hold its own area
+estimate against the generator's for any sizes. The figures of the start sizes are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Part
+     - Count
+     - Box (um)
+     - Area (um2)
+   * - Main halves
+     - 18
+     - 33.12 x 20.92
+     - 12,472
+   * - Resistor groups
+     - 18
+     - 24.56 x 5.42
+     - 2,396
+   * - Cascodes
+     - 18
+     - 9.70 x 10.59
+     - 1,849
+   * - Row-end dummies
+     - 6
+     - 1.83 x 20.92
+     - 230
+   * - Cell
+     -
+     - 215.48 x 100.78
+     - 21,716
+
+The device cells fill 78.0 % of the cell. The previous floorplan measured 393.83 um by 73.78 um (29,057 um2) and
+was 60 % filled, with its 17,391 um2 of device cells (four full-length dummies among them). The whole block, with
+its filter element, decoder, drivers and VC branch, must fit 20,000 um2, so the area row stays open: the core alone
+is 1,716 um2 over it at the start sizes, and the sizer will have to find smaller sizes.
 
 
 First run of the extracted core
@@ -726,8 +861,8 @@ Sign-off
 ========
 
 ``signoff run signoff/ambient_dac.toml`` judges dac_core and the specification rows of the whole block. On this
-machine (8 cores) the run on the layout with the cut arrays ends with ``SIGNOFF OPEN`` in 8.7 s, and in 8.1 s when
-held to two cores with taskset.
+machine (8 cores) the run on the layout of this note ends with ``SIGNOFF OPEN`` in 5.9 s, and in 5.8 s when held
+to two cores with taskset.
 
 .. list-table::
    :header-rows: 1
@@ -745,7 +880,7 @@ held to two cores with taskset.
      - 99 devices and 20 ports match, in the port order of the configuration.
    * - pex
      - pass
-     - 1,413 fF of wiring capacitance, no wire resistance (parasitics "c").
+     - 1,959 fF of wiring capacitance, no wire resistance (parasitics "c").
    * - lock
      - pass
      - The limits and the pending list agree with the locked copies.

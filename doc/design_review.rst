@@ -173,9 +173,10 @@ needed there.
 
 Case 5. The previous layout drew one via1 from each output cascode to OUT, single via1 and via2 cuts from each
 main drain to its cascodes, and one via1 at each end of the met2 jumper that carries the right half of VGF. The
-layout now draws 2 x 2 cuts at every via level (``orgel-sizer cuts`` counts 4 at every hop of every path), and a
-copy with only one of the four cuts under unit 3's output cascode left passed ``signoff extract`` and failed the
-cut check, so LVS alone would not have caught the single cut.
+repaired layout drew 2 x 2 cuts at every via level (``orgel-sizer cuts`` counted 4 at every hop of every path), and
+a copy with only one of the four cuts under unit 3's output cascode left passed ``signoff extract`` and failed the
+cut check, so LVS alone would not have caught the single cut. The compact floorplan that followed keeps 2 x 2 on
+the drops to OUT and DUMP and draws two cuts, one above the other, on the narrow landings of the routed paths.
 
 Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist yet, and were not simulated.
 
@@ -250,7 +251,8 @@ Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist ye
      - ``orgel-sizer cuts`` and its tests in pytest: every hop of every path of every branch (cascode drains to
        OUT or REF and to DUMP, main drains to both cascodes, main gates to VGF or REF) holds at least two cuts. A
        copy with one cut left on a path, and one with a path open, must fail.
-     - Fixed. Every hop holds four cuts. The fault drain_contact_open comes with the whole layout.
+     - Fixed. Every hop holds at least two cuts (four on the drops to OUT and DUMP). The fault
+       drain_contact_open comes with the whole layout.
 
 We rate case 1 high, because the error is three times the gain limit and lasts for tens of minutes in ordinary
 use. Case 2 held for the first-look sizes by the plan's own figures, and does not bite at the start sizes of

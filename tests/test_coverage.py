@@ -264,7 +264,10 @@ def test_met2_over_one_half_of_unit3_fails(built, tmp_path):
     assert 0.010 < rise["unit3"] < 0.011
     assert all(abs(rise[who]) < 1e-12 for who in NAMES if who != "unit3")
 
-    # Judged on the rise alone, so that a base that is not yet uniform does not hide the strip.
+    misses = inspect.coverage_misses(table)
+    assert len(misses) == 1 and misses[0].startswith("met2:") and "most covered unit3" in misses[0]
+
+    # The rise alone, so that the case keeps its meaning should the base ever differ between branches
     change = {who: {level: table[who][level] - base[who][level] for level in LEVELS} for who in NAMES}
     misses = inspect.coverage_misses(change)
     assert len(misses) == 1 and misses[0].startswith("met2:") and "most covered unit3" in misses[0]

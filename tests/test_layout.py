@@ -167,13 +167,16 @@ def test_open_path_listed_before_a_thin_one(built, tmp_path, opened, thinned):
     assert misses[-1].startswith(f"{thinned} cd drain 2 to DUMP: 1 via1 cut")
 
 
-def test_vgf_jumper_cuts_counted(built, tmp_path):
+def test_gate_line_cuts_counted(built, tmp_path):
+    # The left VGF piece of the middle row (units 5 and 4) reaches the VGF pin through one line only
     paths = inspect.current_paths(built)
-    jumpers = [h for (who, name), hops in paths.items() if name.startswith("main gate") for h in hops]
-    assert jumpers and {h.level for h in jumpers} == {"via1"}
-    copy = without_cuts(built, tmp_path / "jumper.gds", jumpers[0].boxes[1:])
+    gate_hops = [hops for (who, name), hops in paths.items() if who == "unit5" and name.startswith("main gate")]
+    line = next(hops for hops in gate_hops if hops)
+    assert [h.level for h in line] == ["via1", "via2", "via2", "via1"]
+    copy = without_cuts(built, tmp_path / "gate.gds", line[0].boxes[1:])
     misses = inspect.cut_misses(inspect.current_paths(copy))
     assert misses and all("main gate" in miss and "1 via1 cut" in miss for miss in misses)
+    assert {miss.split()[0] for miss in misses} == {"unit4", "unit5"}
 
 
 def test_gds_without_out_label_fails(built, tmp_path):
@@ -232,6 +235,88 @@ def test_guard_ring_closed_around_devices(built):
     assert outline.contains(devices.p1) and outline.contains(devices.p2)
     for layer in (LICON, MET1):
         assert not (db.Region(top.begin_shapes_rec(layout.find_layer(*layer))) & tap).is_empty()
+
+
+def test_row_neighbours_equal(built):
+    layout, top = inspect.read(built)
+    rows = {}
+    for instance in top.each_inst():
+        if instance.cell.name.endswith("_main") or instance.cell.name == "dac_dummy":
+            box = instance.dbbox()
+            rows.setdefault(round(box.center().y, 3), []).append(box)
+    assert len(rows) == assemble.ROWS
+    for boxes in rows.values():
+        boxes.sort(key=lambda box: box.left)
+        gaps = {round(b.left - a.right, 3) for a, b in zip(boxes, boxes[1:])}
+        assert len(boxes) == assemble.COLUMNS + 2 and len(gaps) == 1
+
+
+# RESISTOR DUMMIES
+def test_resistor_dummies_tied_to_vss(built):
+    assert inspect.resistor_dummy_misses(built) == []
+
+
+def test_open_resistor_dummy_is_named(built, tmp_path):
+    def open_tie(layout, top):
+        piece = next(i for i in top.each_inst() if i.cell.name == "dac_core_unit3_res")
+        device = next(piece.cell.each_inst())
+        geometry = assemble.Geometry(layout, device.cell)
+        terminal = (piece.dcplx_trans * device.dcplx_trans) * geometry.terminals_top[-1]
+        region = db.Region(terminal.to_itype(layout.dbu))
+        shapes = top.shapes(layout.find_layer(*MET1))
+        for shape in list(shapes.each()):
+            if not (db.Region(shape.polygon) & region).is_empty():
+                shape.delete()
+    copy = edited_copy(built, tmp_path / "open_dummy.gds", open_tie)
+    misses = inspect.resistor_dummy_misses(copy)
+    assert misses == ["unit3 res 1: a terminal of the last segment is not tied to VSS"] or \
+        misses == ["unit3 res 2: a terminal of the last segment is not tied to VSS"]
+
+
+# AREA REPORT
+def test_area_report(built):
+    report = build.read_area(build.area_path(built))
+    parts = report["parts"]
+    assert [parts[name]["count"] for name in ("main", "resistor", "cascode", "dummy")] == [18, 18, 18, 6]
+    assert report["device_area_um2"] == pytest.approx(sum(p["area_um2"] for p in parts.values()), abs=0.5)
+    assert report["area_um2"] == pytest.approx(report["width_um"] * report["height_um"], rel=1e-4)
+    assert report["fill"] >= 0.75
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot be read"), ("{\"area_um2\": 1", "not valid JSON"),
+                                           ('{"width_um": 1, "height_um": 1, "area_um2": 1}', "device_area_um2")])
+def test_bad_area_report_fails(tmp_path, text, message):
+    path = tmp_path / "dac_core.area.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ToolError, match=message):
+        build.read_area(path)
+
+
+# FLOORPLAN LIMITS
+def parts_of(built):
+    layout = db.Layout()
+    work = built.parent.parent / "work"
+    cells = build.read_cells(layout, {name: work / f"{name}.gds" for name in magic.device_params(load(SIZES))})
+    return assemble.read_parts(layout, cells)
+
+
+def test_too_few_slots_fail(built):
+    with pytest.raises(ToolError, match="do not fit 3 slots"):
+        assemble.floorplan(*parts_of(built), rules=assemble.Rules(max_slots=3))
+
+
+def test_tracks_that_do_not_fit_fail(built):
+    with pytest.raises(ToolError, match="tracks at 1.8 um do not fit"):
+        assemble.floorplan(*parts_of(built), rules=assemble.Rules(track_pitch=1.8))
+
+
+def test_contact_row_that_cannot_fit_fails():
+    layout = db.Layout()
+    canvas = assemble.Canvas(layout, layout.create_cell("scratch"))
+    with pytest.raises(ToolError, match="holds no contact"):
+        assemble._contact_row(canvas, assemble.RULES, 0.0, 0.5, 0.0, horizontal=True)
+    assemble._contact_row(canvas, assemble.RULES, 0.0, 0.6, 0.0, horizontal=True)
 
 
 def test_vss_label_on_ring(built):

@@ -202,19 +202,40 @@ def _stripe_nodes(layout, top, wiring, cell_name, pick):
     return nodes
 
 
-def _gate_nodes(layout, top, wiring, cell_name, middle):
-    """Met1 nodes of the gate contacts on the side of each placed main half that faces the gate bus at y = middle"""
+def _gate_nodes(layout, top, wiring, cell_name):
+    """Met1 nodes of the top gate contacts of each placed main half, the side that the assembly bridges"""
     nodes = []
     for geometry, transform in _devices(layout, top, cell_name):
-        points = [transform * box.center() for box in getattr(geometry, "gates_top", [])
-                  + getattr(geometry, "gates_bottom", [])]
+        points = [transform * box.center() for box in getattr(geometry, "gates_top", [])]
         if not points:
             raise ToolError(f"{cell_name} holds no gate contacts")
-        nearest = min(abs(point.y - middle) for point in points)
         for point in points:
-            if abs(point.y - middle) < nearest + 0.5:
-                nodes.append(_node(layout, wiring, point, f"a gate contact of {cell_name}"))
+            nodes.append(_node(layout, wiring, point, f"a gate contact of {cell_name}"))
     return nodes
+
+
+def resistor_dummy_misses(gds):
+    """Resistor groups whose first or last segment has a terminal that metal does not tie to VSS"""
+    layout, top = read(gds)
+    wiring = Wiring(layout, top)
+    vss = _pin(layout, top, wiring, "VSS")
+    misses = []
+    for branch in core.branches():
+        who = branch_name(branch)
+        pieces = _devices(layout, top, branch_cell_name(branch, "res"))
+        if not pieces:
+            misses.append(f"{who} res: not placed")
+        for number, (geometry, transform) in enumerate(pieces):
+            ends = (geometry.terminals_bottom, geometry.terminals_top)
+            if min(len(terminals) for terminals in ends) < 3:
+                misses.append(f"{who} res {number + 1}: fewer than three segments, so no dummies")
+                continue
+            for segment, index in (("first", 0), ("last", -1)):
+                for terminals in ends:
+                    point = (transform * terminals[index].center()).to_itype(layout.dbu)
+                    if wiring.node_at(MET1, point) != vss:
+                        misses.append(f"{who} res {number + 1}: a terminal of the {segment} segment is not tied to VSS")
+    return misses
 
 
 def current_paths(gds):
@@ -231,13 +252,6 @@ def current_paths(gds):
             pins[name] = _pin(layout, top, wiring, name)
         return pins[name]
 
-    # The gate bus runs between the two rows of main halves.
-    rows = db.DBox()
-    for instance in top.each_inst():
-        if instance.cell.name.endswith("_main"):
-            rows += instance.dbbox()
-    middle = rows.center().y
-
     paths = {}
     for branch in core.branches():
         who = branch_name(branch)
@@ -248,7 +262,7 @@ def current_paths(gds):
             for number, node in enumerate(drains):
                 paths[(who, f"{kind} drain {number + 1} to {net}")] = wiring.hops(node, pin(net))
 
-        gates = _gate_nodes(layout, top, wiring, branch_cell_name(branch, "main"), middle)
+        gates = _gate_nodes(layout, top, wiring, branch_cell_name(branch, "main"))
         net = core.main_gate_net(branch)
         if not gates:
             paths[(who, f"main gate to {net}")] = None

@@ -5,21 +5,24 @@ from pathlib import Path
 from ..tools import ToolError, pdk_root, run
 
 MAGIC_TIMEOUT = 300
+DUMMY_L = 1.0               # um, row-end dummies are one short finger
+RESISTOR_DUMMIES = 2        # one dummy segment at each side of every resistor group
 
 
 def device_params(sizes):
     """Magic generator parameters per cell. Magic's w is per finger.
 
     The resistor halves are drawn as straight segments and joined in metal by the assembly, because the
-    extracted length of a snake drawn by the generator falls short of its l by the contact heads."""
+    extracted length of a snake drawn by the generator falls short of its l by the contact heads. The first
+    and last segment of every group are dummies, tied to VSS by the assembly."""
     main, cascode, resistor = sizes.main, sizes.cascode, sizes.resistor
     return {
         "dac_main_half": ("nfet_01v8", {"w": main.w, "l": main.l, "nf": main.fingers // 2, "guard": 0}),
-        "dac_dummy": ("nfet_01v8", {"w": main.w, "l": main.l, "nf": 1, "guard": 0}),
+        "dac_dummy": ("nfet_01v8", {"w": main.w, "l": min(DUMMY_L, main.l), "nf": 1, "guard": 0}),
         "dac_cascode": ("nfet_01v8", {"w": cascode.w, "l": cascode.l, "nf": cascode.fingers, "guard": 0,
                                       "botc": 0}),
         "dac_res_half": (resistor.cell, {"w": resistor.w, "l": resistor.segment_l,
-                                         "nx": resistor.segments // 2, "snake": 0, "guard": 0}),
+                                         "nx": resistor.segments // 2 + RESISTOR_DUMMIES, "snake": 0, "guard": 0}),
     }
 
 

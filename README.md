@@ -18,7 +18,8 @@ and install the package with its test requirements into it.
 | Main job: build dac_core from sizes.toml and sign it off | `make signoff` |
 | Tests: build every netlist and layout from source, then run pytest | `make test` |
 
-Other targets: `make` builds `build/netlist/dac_core.spice` and `build/gds/dac_core.gds`, and `make lock` copies
+Other targets: `make` builds `build/netlist/dac_core.spice` and `build/gds/dac_core.gds` (with
+`build/gds/dac_core.area.json`, the area of the cell by part and its fill), and `make lock` copies
 the locked specification from the shared folder. Three runs measure dac_core on its own:
 
 | Target | What it prints |
