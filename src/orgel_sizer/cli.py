@@ -27,12 +27,7 @@ def _cuts(args):
         levels = sorted((position, level, count) for (w, k, position, level), count in table.items()
                         if (w, k) == (who, kind))
         print(f"{who:<7} {kind:<26} " + ", ".join(f"{level} {count}" for _, level, count in levels))
-    misses = inspect.cut_misses(paths)
-    for miss in misses:
-        print(f"MISS {miss}")
-    if not misses:
-        print(f"every level of every path holds at least {inspect.MIN_CUTS} cuts")
-    return 1 if misses else 0
+    return _verdict(inspect.cut_misses(paths), f"every level of every path holds at least {inspect.MIN_CUTS} cuts")
 
 
 def _coverage(args):
@@ -43,11 +38,16 @@ def _coverage(args):
     for branch in core.branches():
         who = assemble.branch_name(branch)
         print(f"{who:<7} " + " ".join(f"{100 * table[who][level]:6.2f}" for level in levels))
-    misses = inspect.coverage_misses(table)
+    return _verdict(inspect.coverage_misses(table),
+                    f"every level is within {100 * inspect.COVERAGE_LIMIT:g} % of channel area across the branches")
+
+
+def _verdict(misses, clean):
+    """Print each miss, or clean when there is none; exit status 1 on a miss"""
     for miss in misses:
         print(f"MISS {miss}")
     if not misses:
-        print(f"every level is within {100 * inspect.COVERAGE_LIMIT:g} % of channel area across the branches")
+        print(clean)
     return 1 if misses else 0
 
 

@@ -111,7 +111,19 @@ class Stripe:
     y2: float
 
 
-class Geometry:
+class Extent:
+    """Box of a placed part, x1 to x2 and y1 to y2 in um"""
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+
+class Geometry(Extent):
     """What the assembly needs to know of one device cell, read from its own shapes."""
 
     def __init__(self, layout, cell):
@@ -143,16 +155,8 @@ class Geometry:
         region = db.Region(self.cell.begin_shapes_rec(index)).merged()
         return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
 
-    @property
-    def width(self):
-        return self.x2 - self.x1
 
-    @property
-    def height(self):
-        return self.y2 - self.y1
-
-
-class ResistorGroup:
+class ResistorGroup(Extent):
     """The resistor half turned by 270 degrees to run under its main half: segments from the top, each with a
     near terminal on the left and a far one on the right, the first and last being dummies"""
 
@@ -163,14 +167,6 @@ class ResistorGroup:
         self.x1, self.y1, self.x2, self.y2 = turned.left, turned.bottom, turned.right, turned.top
         self.near = [b.transformed(self.TURN) for b in geometry.terminals_bottom]
         self.far = [b.transformed(self.TURN) for b in geometry.terminals_top]
-
-    @property
-    def width(self):
-        return self.x2 - self.x1
-
-    @property
-    def height(self):
-        return self.y2 - self.y1
 
     @property
     def segments(self):
