@@ -8,8 +8,8 @@ that test or run exists in the project and passes.
 
 At present the project contains only dac_core, which holds the eight steered units and the reference branch. The
 decoder, the cascode drivers, the gate-line filter, the FAST_START switch, the benches of the whole block and the
-sizer are not built yet. Of the tests and runs named below, only the cut check of case 5 of the second review
-exists, and every other row says what it is waiting for.
+sizer are not built yet. Of the tests and runs named below, only the cut check of case 5 of the second review and
+the layout checks of the last section exist, and every other row says what it is waiting for.
 
 
 Findings of the first review
@@ -257,3 +257,45 @@ Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist ye
 We rate case 1 high, because the error is three times the gain limit and lasts for tens of minutes in ordinary
 use. Case 2 held for the first-look sizes by the plan's own figures, and does not bite at the start sizes of
 dac_core.
+
+Review of the built dac_core layout
+===================================
+
+A review of the built GDS of the first floorplan (two rows of nine columns, 29,057 um2) found three matching and
+area defects and asked for a restructured generator. All four items are repairs of dac_core in the generator and
+are described in doc/ambient_dac.rst (sections "Floorplan" to "Area").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 34 34
+
+   * - Item
+     - Defect
+     - Fix and the test that shows it
+     - Status
+   * - 1
+     - Met2 covered the channel of unit 0 by 18 %, falling to 2.3 % for unit 7, and 19.6 % for the reference, in
+       the thermometer order.
+     - Every row of main halves is crossed by the same twelve full-width met2 tracks, and the met3 lines keep to
+       the gaps between the columns. ``orgel-sizer coverage`` and its tests fail when two branches differ by more
+       than 1 % of channel area at any level, and on a copy with a met2 strip of 1.02 % over one unit.
+     - Fixed. Every branch reads 0.00 % met1, 18.00 % met2 and 0.00 % met3.
+   * - 2
+     - No resistor dummies, so edge segments etched differently from inner ones, and the row ends saw different
+       neighbours.
+     - A dummy segment at each side of every resistor group, both terminals on VSS. Every row of main halves
+       ends in a one-finger dummy at the same gap as the halves. pytest follows both terminals of every dummy
+       segment to VSS and checks the equal gaps of every row.
+     - Fixed. The extracted netlist holds 36 dummy segments with all terminals on VSS.
+   * - 3
+     - 29,057 um2 at 60 % fill, against 20,000 um2 for the whole block.
+     - Three rows of six halves, pairs (r, c) and (2 - r, 5 - c), the reference as the centre pair, resistor
+       groups under their halves, the 18 cascodes in one row. The build writes the area by part beside the GDS.
+     - Fill met (78.0 %, 21,716 um2). The area row of the whole block stays open: the core alone is 1,716 um2
+       over 20,000 um2 at the start sizes.
+   * - 4
+     - One assembly function of about 240 lines with unnamed numbers.
+     - The floorplan and the drawing steps are functions of their own, the widths and spacings sit in one table,
+       and a via, contact row, track set or line set that cannot fit stops the build with an error (pytest cases
+       for each).
+     - Done.

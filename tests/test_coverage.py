@@ -72,7 +72,7 @@ def level_of(miss):
     return miss.split(":")[0]
 
 
-# FRACTIONS BY HAND
+# FRACTIONS OF A SYNTHETIC CORE
 def test_quarter_of_one_branch_under_met2(tmp_path):
     gds = synthetic(tmp_path / "quarter.gds", [("met2", strip("unit3", 0, 0.25))])
     table = inspect.channel_coverage(gds)

@@ -269,8 +269,7 @@ def test_open_resistor_dummy_is_named(built, tmp_path):
                 shape.delete()
     copy = edited_copy(built, tmp_path / "open_dummy.gds", open_tie)
     misses = inspect.resistor_dummy_misses(copy)
-    assert misses == ["unit3 res 1: a terminal of the last segment is not tied to VSS"] or \
-        misses == ["unit3 res 2: a terminal of the last segment is not tied to VSS"]
+    assert misses == ["unit3 res 1: a terminal of the last segment is not tied to VSS"]
 
 
 # AREA REPORT

@@ -52,7 +52,7 @@ def build(sizes_path, out, work=None):
 
 
 # AREA REPORT
-PARTS = {"main": "main halves", "resistor": "resistor groups", "cascode": "cascodes", "dummy": "row-end dummies"}
+PARTS = ("main", "resistor", "cascode", "dummy")
 
 
 def area_path(gds):
