@@ -8,8 +8,12 @@ SIZES := design/ambient_dac/sizes.toml
 SIGNOFF_CONFIG := signoff/ambient_dac.toml
 
 SOURCES := $(wildcard src/orgel_sizer/*.py src/orgel_sizer/layout/*.py)
+CHAR := build/char
+CORNERS := tt ss ff sf fs
+TABLES := $(foreach corner,$(CORNERS),$(CHAR)/$(corner).npz)
+CHAR_SOURCES := $(addprefix src/orgel_sizer/,characterise.py kit.py rawfile.py spice.py tools.py)
 
-.PHONY: all venv schematic layout test signoff core-steps core-compliance core-mismatch lock clean
+.PHONY: all venv schematic layout char char-benchmark test signoff core-steps core-compliance core-mismatch lock clean
 
 all: build/netlist/dac_core.spice build/gds/dac_core.gds
 
@@ -32,8 +36,17 @@ build/gds/dac_core.gds: $(SIZES) $(SOURCES) $(VENV)/installed
 schematic: build/netlist/dac_core.spice
 layout: build/gds/dac_core.gds
 
+# CHARACTERISATION
+$(TABLES) &: $(CHAR_SOURCES) $(VENV)/installed
+	$(SIZER) characterise --out $(CHAR)
+
+char: $(TABLES)
+
+char-benchmark: $(VENV)/installed
+	$(SIZER) char-benchmark
+
 # CHECKS
-test: all
+test: all char
 	$(PYTHON) -m pytest -q
 
 signoff: all

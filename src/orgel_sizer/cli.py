@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import compliance, core, mismatch, steps
+from . import compliance, core, kit, mismatch, steps
 from .sizes import SizesError
 from .tools import ToolError
 
@@ -51,6 +51,33 @@ def _verdict(misses, clean):
     return 1 if misses else 0
 
 
+def _corner_list(text):
+    corners = [corner.strip() for corner in text.split(",") if corner.strip()]
+    if not corners:
+        raise argparse.ArgumentTypeError("give at least one corner")
+    return corners
+
+
+def _characterise(args):
+    from . import characterise
+    for run in characterise.characterise(args.corners, args.out, args.jobs):
+        print(f"characterise: {run.corner} written to {args.out}/{run.corner}.npz "
+              f"({run.seconds:.1f} s, peak {run.peak_kib / 1024:.0f} MiB)")
+
+
+def _char_benchmark(args):
+    from . import characterise
+    figures = characterise.benchmark(args.corners, args.run, args.jobs)
+    batch, split = figures["batch"], figures["split"]
+    print(f"{'mode':<6} {'processes':>9} {'wall s':>8} {'process s':>10} {'peak MiB':>9}")
+    for mode, figure in figures.items():
+        print(f"{mode:<6} {figure['processes']:>9} {figure['wall_s']:>8.1f} {figure['process_s']:>10.1f} "
+              f"{figure['peak_kib'] / 1024:>9.0f}")
+    print(f"split / batch: wall {split['wall_s'] / batch['wall_s']:.2f}, "
+          f"process time {split['process_s'] / batch['process_s']:.2f}, "
+          f"peak memory of one process {split['peak_kib'] / batch['peak_kib']:.2f}")
+
+
 def _core_steps(args):
     return steps.main(args)
 
@@ -90,6 +117,20 @@ def main(argv=None):
     command = commands.add_parser("core-mismatch", help="unit and full-scale mismatch of dac_core at tt_mm, 27 C")
     mismatch.add_arguments(command)
     command.set_defaults(handler=mismatch.main)
+
+    command = commands.add_parser("characterise", help="gm/ID tables of nfet_01v8 and pfet_01v8, one run a corner")
+    command.add_argument("--corners", type=_corner_list, default=list(kit.CORNERS), help="comma-separated")
+    command.add_argument("--out", default="build/char")
+    command.add_argument("--jobs", type=compliance.positive, default=None, help="ngspice runs at a time "
+                         "(default: one a core)")
+    command.set_defaults(handler=_characterise)
+
+    command = commands.add_parser("char-benchmark",
+                                  help="characterise in one process a corner against one a corner and temperature")
+    command.add_argument("--corners", type=_corner_list, default=list(kit.CORNERS), help="comma-separated")
+    command.add_argument("--run", default="build/char-benchmark")
+    command.add_argument("--jobs", type=compliance.positive, default=None)
+    command.set_defaults(handler=_char_benchmark)
 
     args = parser.parse_args(argv)
     try:

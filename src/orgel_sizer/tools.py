@@ -46,6 +46,30 @@ def run(command, cwd, log_name, timeout=600, env=None):
     return result.stdout + result.stderr
 
 
+def run_lines(command, cwd, log_name, on_line=None):
+    """Run one tool in its own folder, hand each line of its output to on_line as it comes, keep the output in
+    log_name there, and return the output with the tool's peak resident memory in KiB. No wall-clock limit:
+    the caller bounds the tool's work by counts."""
+    require(command[0])
+    cwd = Path(cwd)
+    log = cwd / log_name
+    lines = []
+    with subprocess.Popen(command, cwd=cwd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace") as process:
+        for line in process.stdout:
+            lines.append(line)
+            if on_line is not None:
+                on_line(line)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = "".join(lines)
+    log.write_text(output)
+    if process.returncode != 0:
+        tail = "\n".join(output.strip().splitlines()[-15:])
+        raise ToolError(f"{command[0]} exited with {process.returncode} (log {log}):\n{tail}")
+    return output, usage.ru_maxrss
+
+
 def _text(output):
     """Partial output of a stopped process, which subprocess hands over as bytes even in text mode"""
     if output is None:
