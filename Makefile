@@ -40,7 +40,12 @@ layout: build/gds/dac_core.gds
 $(TABLES) &: $(CHAR_SOURCES) $(VENV)/installed
 	$(SIZER) characterise --out $(CHAR)
 
-char: $(TABLES)
+FIGURES := doc/figures/gm_id_nfet_tt.png doc/figures/gm_id_pfet_tt.png
+
+$(FIGURES) &: $(CHAR)/tt.npz src/orgel_sizer/plots.py src/orgel_sizer/table.py
+	$(SIZER) char-plots --tables $(CHAR) --out doc/figures
+
+char: $(TABLES) $(FIGURES)
 
 char-benchmark: $(VENV)/installed
 	$(SIZER) char-benchmark

@@ -70,7 +70,7 @@ def deck(corner, temps, title="gm/ID sweep"):
                       "dc VG {:g} {:g} {:g} VD {:g} {:g} {:g}".format(*VGS, *VDS),
                       f"write {raw_name(t, b)}",
                       "destroy all"]
-    lines += ["echo progress done", ".endc", ".end"]
+    lines += [f"echo progress {corner} done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -150,7 +150,7 @@ class Run:
 class Progress:
     """Prints the progress lines of runs that go on in parallel, one line at a time"""
 
-    def __init__(self, stream=sys.stdout):
+    def __init__(self, stream=None):
         self.stream = stream
         self.lock = threading.Lock()
 
@@ -158,7 +158,7 @@ class Progress:
         words = line.split()
         if len(words) >= 2 and words[0] == "progress":
             with self.lock:
-                print("characterise: " + " ".join(words[1:]), file=self.stream, flush=True)
+                print("characterise: " + " ".join(words[1:]), file=self.stream or sys.stdout, flush=True)
 
 
 def run_corner(corner, temps, folder, progress=None):
@@ -170,13 +170,13 @@ def run_corner(corner, temps, folder, progress=None):
     start = time.monotonic()
     output, peak = tools.run_lines(["ngspice", "-b", "sweep.spice"], folder, "sweep.log", progress)
     seconds = time.monotonic() - start
-    failure = spice.FAILURE.search(output)
+    failure = spice.failure_line(output)
     if failure:
-        raise tools.ToolError(f"ngspice reported: {failure.group(0).strip()} (log {folder / 'sweep.log'})")
+        raise tools.ToolError(f"ngspice reported: {failure} (log {folder / 'sweep.log'})")
     return Run(corner, tuple(temps), folder, seconds, peak, parse(folder, temps))
 
 
-def characterise(corners, out, jobs=None, stream=sys.stdout):
+def characterise(corners, out, jobs=None, stream=None):
     """Tables of every corner, in parallel, one process a corner; a failed corner leaves no table behind"""
     corners = [kit.check_section(corner) for corner in corners]
     out = Path(out)
@@ -199,7 +199,7 @@ def workers():
 
 
 # BENCHMARK
-def benchmark(corners, folder, jobs=None, stream=sys.stdout):
+def benchmark(corners, folder, jobs=None, stream=None):
     """Wall time and peak memory of the batch (one process a corner) against one process a corner and
     temperature, both over the same worker pool; the two must give the same table"""
     corners = [kit.check_section(corner) for corner in corners]

@@ -65,6 +65,12 @@ def _characterise(args):
               f"({run.seconds:.1f} s, peak {run.peak_kib / 1024:.0f} MiB)")
 
 
+def _char_plots(args):
+    from . import plots
+    for path in plots.write(args.tables, args.out):
+        print(f"char-plots: {path}")
+
+
 def _char_benchmark(args):
     from . import characterise
     figures = characterise.benchmark(args.corners, args.run, args.jobs)
@@ -124,6 +130,11 @@ def main(argv=None):
     command.add_argument("--jobs", type=compliance.positive, default=None, help="ngspice runs at a time "
                          "(default: one a core)")
     command.set_defaults(handler=_characterise)
+
+    command = commands.add_parser("char-plots", help="PNG plots of the gm/ID tables at tt for the notes")
+    command.add_argument("--tables", default="build/char")
+    command.add_argument("--out", default="doc/figures")
+    command.set_defaults(handler=_char_plots)
 
     command = commands.add_parser("char-benchmark",
                                   help="characterise in one process a corner against one a corner and temperature")

@@ -19,6 +19,14 @@ FAILURE = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*iteration limit 
                      re.IGNORECASE | re.MULTILINE)
 
 
+def failure_line(output):
+    """The whole first line of the output that means an analysis failed, or None"""
+    found = FAILURE.search(output)
+    if found is None:
+        return None
+    return output[found.start():].lstrip().splitlines()[0].strip()
+
+
 # NETLIST AND MODELS
 def check_netlist(path):
     path = Path(path)
@@ -164,9 +172,9 @@ def number(text, what, log):
 def results(output, marker, keys, values, log):
     """Values of the lines 'marker key... value...', one line for each expected key (a tuple of whole numbers);
     a failure line, a garbled, repeated, unexpected or missing line fails."""
-    failure = FAILURE.search(output)
+    failure = failure_line(output)
     if failure:
-        raise tools.ToolError(f"ngspice reported: {failure.group(0).strip()} (log {log})")
+        raise tools.ToolError(f"ngspice reported: {failure} (log {log})")
     keys = list(keys)
     width = len(keys[0])
     expected = set(keys)

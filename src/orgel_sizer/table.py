@@ -68,8 +68,8 @@ class Table:
         self.log_id_w = np.log(self.values["id_w"])
 
     def at(self, device, temp, l, vds, vsb=0.0, vgs=None, gm_id=None):
-        """Every quantity at one point, with VGS given directly or found from gm/ID on the falling side of the
-        gm/ID curve (all voltages as magnitudes from the source)"""
+        """Every quantity at one point, with VGS given directly or found from gm/ID (all voltages as magnitudes
+        from the source)"""
         if device not in self.devices:
             raise tools.ToolError(f"{self.path}: no device {device!r} (it has {', '.join(self.devices)})")
         if (vgs is None) == (gm_id is None):
@@ -119,16 +119,18 @@ class Table:
         return curves
 
     def _vgs_of(self, curve, gm_id):
-        """VGS where gm/ID falls through gm_id, searched from the curve's greatest value upwards in VGS"""
+        """VGS where gm/ID falls through gm_id, the crossing at the highest VGS"""
         vgs = self.axes["vgs"]
-        peak = int(np.argmax(curve))
-        if not np.isfinite(gm_id) or gm_id > curve[peak] + EDGE:
+        # Short pfets have a second gm/ID hump at low VGS, where leakage carries the current, so the search
+        # runs down from the top of the sweep and takes the first crossing, the one on the channel's own slope.
+        greatest = float(np.max(curve))
+        if not np.isfinite(gm_id) or gm_id > greatest + EDGE:
             raise tools.ToolError(f"{self.path}: gm_id = {gm_id:g} 1/V is outside the table (the greatest gm/ID "
-                                  f"at this point is {curve[peak]:.4g} 1/V)")
+                                  f"at this point is {greatest:.4g} 1/V)")
         if gm_id < curve[-1] - EDGE:
             raise tools.ToolError(f"{self.path}: gm_id = {gm_id:g} 1/V is outside the table (the least gm/ID "
                                   f"at this point is {curve[-1]:.4g} 1/V, at VGS = {vgs[-1]:g} V)")
-        for index in range(peak, vgs.size - 1):
+        for index in range(vgs.size - 2, -1, -1):
             high, low = curve[index], curve[index + 1]
             if high >= gm_id >= low:
                 fraction = 0.0 if high == low else (high - gm_id) / (high - low)
