@@ -1,6 +1,9 @@
+import sys
+
 import pytest
 
 from orgel_sizer import tools
+from orgel_sizer.tools import ToolError
 
 
 def test_time_out_keeps_partial_output(tmp_path):
@@ -23,3 +26,22 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(tools.ToolError, match="sky130A kit is not under PDK_ROOT"):
         tools.pdk_root()
+
+
+def test_run_lines_reads_the_peak_memory_of_the_tool_alone(tmp_path):
+    """A child that holds 200 MiB: the peak must be near 200 MiB, not the parent's pages or twice the size"""
+    ballast = bytearray(400 * 1024 * 1024)      # makes this process far larger than the child
+    # The child keeps running for a fixed count of loops after its line, so that it is still there when read
+    script = ("b = bytearray(200 * 1024 * 1024)\nfor i in range(0, len(b), 4096): b[i] = 1\n"
+              "print('held', flush=True)\nfor i in range(20_000_000): pass\n")
+    seen = []
+    output, peak = tools.run_lines([sys.executable, "-c", script], tmp_path, "child.log", seen.append)
+    assert seen == ["held\n"] and output == "held\n"
+    assert 200 * 1024 < peak < 260 * 1024
+    del ballast
+
+
+def test_run_lines_fails_on_a_nonzero_exit(tmp_path):
+    with pytest.raises(ToolError, match="exited with 3"):
+        tools.run_lines([sys.executable, "-c", "print('partial'); raise SystemExit(3)"], tmp_path, "child.log")
+    assert (tmp_path / "child.log").read_text() == "partial\n"

@@ -54,20 +54,33 @@ def run_lines(command, cwd, log_name, on_line=None):
     cwd = Path(cwd)
     log = cwd / log_name
     lines = []
+    peak = 0
     with subprocess.Popen(command, cwd=cwd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, errors="replace") as process:
         for line in process.stdout:
             lines.append(line)
+            peak = max(peak, _high_water(process.pid))
             if on_line is not None:
                 on_line(line)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
     output = "".join(lines)
     log.write_text(output)
     if process.returncode != 0:
         tail = "\n".join(output.strip().splitlines()[-15:])
         raise ToolError(f"{command[0]} exited with {process.returncode} (log {log}):\n{tail}")
-    return output, usage.ru_maxrss
+    return output, peak
+
+
+def _high_water(pid):
+    """VmHWM of a running process in KiB, 0 once it has gone. The rusage of a child spawned from a large
+    Python process counts the parent's pages, so the kernel's own high-water mark is read while it runs."""
+    try:
+        with open(f"/proc/{pid}/status") as status:
+            for line in status:
+                if line.startswith("VmHWM:"):
+                    return int(line.split()[1])
+    except (OSError, ValueError, IndexError):
+        pass
+    return 0
 
 
 def _text(output):

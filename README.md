@@ -18,6 +18,19 @@ and install the package with its test requirements into it.
 | Main job: build dac_core from sizes.toml and sign it off | `make signoff` |
 | Tests: build every netlist and layout from source, then run pytest | `make test` |
 
+`make char` characterises the kit in ngspice and writes what the sizer knows about it into `build/char`:
+
+| Output | What it holds |
+|---|---|
+| `build/char/CORNER.npz` for tt, ss, ff, sf and fs | gm/ID tables of nfet_01v8 and pfet_01v8 (ID/W, gm/ID, gds/ID, vdsat, Cgg/W) over temperature, L, VSB, VDS and VGS |
+| `build/char/match.json` | Pelgrom coefficients A_VT, A_beta and A_R from a hundred tt_mm pairs of five geometries, with each fit's residual |
+| `build/char/noise.json` | gamma and the flicker coefficient and exponent per device, corner and temperature, and res_high_po against 4kT/R |
+| `doc/figures/gm_id_*_tt.png` | the gm/ID plots of doc/characterisation.rst (generated, committed) |
+
+`make char-benchmark` times the characterisation against one ngspice process per corner and temperature. The
+tables are read through `orgel_sizer.table.Tables`, which interpolates at any point inside them and refuses one
+outside with the name of the axis.
+
 Other targets: `make` builds `build/netlist/dac_core.spice` and `build/gds/dac_core.gds` (with
 `build/gds/dac_core.area.json`, the area of the cell by part and its fill), and `make lock` copies
 the locked specification from the shared folder. Three runs measure dac_core on its own:
