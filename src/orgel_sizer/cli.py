@@ -132,6 +132,12 @@ def main(argv=None):
     command.add_argument("--jobs", type=compliance.positive, default=None)
     command.set_defaults(handler=_char_benchmark)
 
+    from . import noise
+    command = commands.add_parser("noise", help="white and flicker noise fit of nfet_01v8 and pfet_01v8, and "
+                                  "the thermal noise of the poly resistors, one run a corner")
+    noise.add_arguments(command)
+    command.set_defaults(handler=noise.main)
+
     args = parser.parse_args(argv)
     try:
         status = args.handler(args)
