@@ -223,7 +223,8 @@ def deck(corner, members, biases, xhigh):
                   f"XX xs 0 0 {kit.MODEL['res_xhigh_po']} w={RESISTOR['w']:g} l={RESISTOR['l']:g}",
                   "HX nx 0 VSX 1"]
 
-    # Only noise plots are written after each analysis; 'save all' keeps their spectra in them.
+    # A save line would drop onoise_spectrum from the noise plots, so the op vectors are named in write instead.
+    # noise leaves its integrated plot current, and the spectrum is the plot before it.
     lines += ["", ".control", "set filetype=binary"]
     for t, temp in enumerate(TEMPS):
         lines.append(f"option temp={temp:g}")
