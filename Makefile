@@ -45,7 +45,10 @@ FIGURES := doc/figures/gm_id_nfet_tt.png doc/figures/gm_id_pfet_tt.png
 $(FIGURES) &: $(CHAR)/tt.npz src/orgel_sizer/plots.py src/orgel_sizer/table.py
 	$(SIZER) char-plots --tables $(CHAR) --out doc/figures
 
-char: $(TABLES) $(FIGURES)
+$(CHAR)/noise.json: $(TABLES) src/orgel_sizer/noise.py src/orgel_sizer/table.py $(CHAR_SOURCES)
+	$(SIZER) noise --tables $(CHAR) --out $@
+
+char: $(TABLES) $(CHAR)/noise.json $(FIGURES)
 
 char-benchmark: $(VENV)/installed
 	$(SIZER) char-benchmark

@@ -88,7 +88,7 @@ def parse(run_folder, temps):
     for t in range(len(temps)):
         for b in range(len(VSB)):
             path = Path(run_folder) / raw_name(t, b)
-            vectors = {_bare(name): values.real for name, values in rawfile.vectors(path).items()}
+            vectors = {bare(name): values.real for name, values in rawfile.vectors(path).items()}
             sweep = vectors.get("v-sweep")
             if sweep is None or sweep.size != vds.size * vgs.size:
                 raise tools.ToolError(f"{path}: {0 if sweep is None else sweep.size} sweep points, "
@@ -118,7 +118,7 @@ def parse(run_folder, temps):
     return table
 
 
-def _bare(name):
+def bare(name):
     """Vector name without the i() or v() that ngspice puts around some device parameters"""
     if name[:2] in ("i(", "v(") and name.endswith(")"):
         return name[2:-1]

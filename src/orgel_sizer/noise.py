@@ -251,10 +251,10 @@ def frequencies():
 
 # RESULT
 def read_op(path, vectors):
-    values = {characterise._bare(name): value for name, value in rawfile.vectors(path).items()}
+    values = {characterise.bare(name): value for name, value in rawfile.vectors(path).items()}
     found = {}
     for vector in vectors:
-        value = values.get(characterise._bare(vector))
+        value = values.get(characterise.bare(vector))
         if value is None or value.size != 1 or not np.isfinite(value.real[0]):
             raise tools.ToolError(f"{path}: no single finite value of {vector}")
         found[vector] = float(value.real[0])
@@ -356,9 +356,9 @@ def run_corner(corner, members, gate, folder):
     (folder / "noise.spice").write_text(deck(corner, members, gate, xhigh))
     start = time.monotonic()
     output, _ = tools.run_lines(["ngspice", "-b", "noise.spice"], folder, "noise.log")
-    failure = spice.FAILURE.search(output)
+    failure = spice.failure_line(output)
     if failure:
-        raise tools.ToolError(f"ngspice reported: {failure.group(0).strip()} (log {folder / 'noise.log'})")
+        raise tools.ToolError(f"ngspice reported: {failure} (log {folder / 'noise.log'})")
     return parse(folder, corner, members, gate, xhigh), time.monotonic() - start
 
 
