@@ -65,6 +65,11 @@ def _characterise(args):
               f"({run.seconds:.1f} s, peak {run.peak_kib / 1024:.0f} MiB)")
 
 
+def _match(args):
+    from . import match
+    return match.main(args)
+
+
 def _char_benchmark(args):
     from . import characterise
     figures = characterise.benchmark(args.corners, args.run, args.jobs)
@@ -124,6 +129,14 @@ def main(argv=None):
     command.add_argument("--jobs", type=compliance.positive, default=None, help="ngspice runs at a time "
                          "(default: one a core)")
     command.set_defaults(handler=_characterise)
+
+    command = commands.add_parser("match", help="mismatch coefficients of nfet_01v8, pfet_01v8 and res_high_po "
+                                  "from pairs at tt_mm")
+    command.add_argument("--out", default="build/char/match.json")
+    command.add_argument("--run", default="build/char/run/match")
+    command.add_argument("--seed", type=compliance.positive, default=1, help="ngspice seed")
+    command.add_argument("--pairs", type=compliance.positive, default=100, help="pairs of each geometry, at least 2")
+    command.set_defaults(handler=_match)
 
     command = commands.add_parser("char-benchmark",
                                   help="characterise in one process a corner against one a corner and temperature")
