@@ -209,14 +209,15 @@ def test_unknown_section_fails(tmp_path):
 
 
 def test_deck_error_in_ngspice_fails(tmp_path, monkeypatch):
+    # A library that is not there fails at once; a missing section would cost seconds of reading the kit first
     real = match.deck
     monkeypatch.setattr(match, "deck", lambda section, seed, pairs: real(section, seed, pairs).replace(
-        f" {section}\n", " nokit\n", 1))
+        "sky130.lib.spice", "nokit.lib.spice", 1))
     out = stale(tmp_path / "match.json")
     with pytest.raises(ToolError, match="ngspice exited with 1"):
         match.match(out, tmp_path / "run", 1, 2)
     assert not out.exists()
-    assert "nokit not found" in (tmp_path / "run" / match.LOG).read_text()
+    assert "nokit.lib.spice not found" in (tmp_path / "run" / match.LOG).read_text()
 
 
 def test_error_line_of_ngspice_fails(tmp_path, monkeypatch):
