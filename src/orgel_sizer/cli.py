@@ -71,6 +71,11 @@ def _char_plots(args):
         print(f"char-plots: {path}")
 
 
+def _match(args):
+    from . import match
+    return match.main(args)
+
+
 def _char_benchmark(args):
     from . import characterise
     figures = characterise.benchmark(args.corners, args.run, args.jobs)
@@ -135,6 +140,14 @@ def main(argv=None):
     command.add_argument("--tables", default="build/char")
     command.add_argument("--out", default="doc/figures")
     command.set_defaults(handler=_char_plots)
+
+    command = commands.add_parser("match", help="mismatch coefficients of nfet_01v8, pfet_01v8 and res_high_po "
+                                  "from pairs at tt_mm")
+    command.add_argument("--out", default="build/char/match.json")
+    command.add_argument("--run", default="build/char/run/match")
+    command.add_argument("--seed", type=compliance.positive, default=1, help="ngspice seed")
+    command.add_argument("--pairs", type=compliance.positive, default=100, help="pairs of each geometry, at least 2")
+    command.set_defaults(handler=_match)
 
     command = commands.add_parser("char-benchmark",
                                   help="characterise in one process a corner against one a corner and temperature")
