@@ -191,3 +191,285 @@ them, other work running on the rest).
 With two workers both modes hold two processes at once, so their peak together is about 154 MiB in each. The
 whole gain is the ten loads of the library that the split run repeats, about 3.5 s each. An earlier run of the
 same command gave 1.57 for the wall time, with other work on the machine.
+
+
+Mismatch
+========
+
+Run
+---
+
+``orgel-sizer match`` builds one deck on the kit's tt_mm section with a hundred pairs of each of five geometries
+of every device, 3,000 instances in all, and ``.option seed=1``. The section draws its mismatch inside every
+subcircuit instance, so each pair is an independent sample. ngspice reads the deck in its ``hs`` mode, because in
+its default mode reading the 2,000 kit MOS instances grows with their square and the whole deck took over a
+minute. The draws then come in
+another order than in the default mode, so one seed gives other samples in the two modes. The run took 22 s
+with a peak of 1.6 GiB (``/usr/bin/time`` around ``orgel-sizer match`` on this machine), because every kit MOS
+instance carries its own model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Device
+     - Geometries (W x L in um)
+     - Measurement
+   * - nfet_01v8, pfet_01v8
+     - 1 x 1, 2 x 2, 4 x 4, 8 x 8, 16 x 16
+     - one DC sweep of the shared gate from 0.50 to 1.02 V in 2 mV steps, drain at 0.9 V (the pfet's gate stands
+       0.45 V further out, so one window holds both devices)
+   * - res_high_po
+     - 0.35 x 2.86, 0.69 x 5.8, 1.41 x 11.35, 2.85 x 22.46, 5.73 x 44.68
+     - one operating point with 1 V across each resistor
+
+For every MOS pair the step finds the VGS of each device at two constant currents, those where the pair's mean
+curve has gm/ID = 5 and 15 1/V. The two differences, dVGS = dVT - (dbeta/beta) / (gm/ID), give dVT and
+dbeta/beta of the pair. A resistor pair gives dR/R from its two currents.
+
+Coefficients
+------------
+
+sigma is that of one device, sigma = A / sqrt(W L) with W and L in um, so a pair differs by sqrt(2) times as
+much. Each coefficient is fitted over the five geometries with the slope held at -1/2 in log space, and its
+residual is the greatest |sigma / (A / sqrt(W L)) - 1| over them. Run: ``make char`` (``orgel-sizer match``,
+seed 1, 100 pairs, 27 C) on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 22 38
+
+   * - Coefficient
+     - Fitted
+     - Residual
+     - From the kit's model file
+   * - A_VT, nfet_01v8
+     - 3.631 mV um
+     - 25.2 % at 8 x 8 um
+     - 3.655 mV um (sw_mm_vth0 = 3.356 mV um times the geometry factor on delvto, over the same geometries)
+   * - A_VT, pfet_01v8
+     - 5.834 mV um
+     - 8.6 % at 2 x 2 um
+     - 5.856 mV um (sw_mm_vth0)
+   * - A_beta, nfet_01v8
+     - 0.088 % um
+     - 21.6 % at 16 x 16 um
+     - no beta term
+   * - A_beta, pfet_01v8
+     - 0.141 % um
+     - 23.5 % at 1 x 1 um
+     - no beta term
+   * - A_R, res_high_po
+     - 2.391 % um
+     - 13.3 % at 5.73 x 44.68 um
+     - 2.060 % um on the body alone; 2.456 % um with the head term, weighted by the nominal head and body
+       resistance at tt
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Area (um2)
+     - nfet sigma(VT)
+     - nfet sigma(beta)
+     - pfet sigma(VT)
+     - pfet sigma(beta)
+     - res_high_po sigma(R)
+     - nfet kit sigma(VT)
+   * - 1
+     - 4.458 mV
+     - 0.089 %
+     - 6.301 mV
+     - 0.108 %
+     - 2.577 %
+     - 4.524 mV
+   * - 4
+     - 2.156 mV
+     - 0.047 %
+     - 2.665 mV
+     - 0.060 %
+     - 1.269 %
+     - 1.893 mV
+   * - 16
+     - 0.822 mV
+     - 0.021 %
+     - 1.497 mV
+     - 0.042 %
+     - 0.655 %
+     - 0.870 mV
+   * - 64
+     - 0.339 mV
+     - 0.009 %
+     - 0.764 mV
+     - 0.021 %
+     - 0.274 %
+     - 0.418 mV
+   * - 256
+     - 0.230 mV
+     - 0.007 %
+     - 0.344 mV
+     - 0.010 %
+     - 0.130 %
+     - 0.205 mV
+
+Each sigma from a hundred pairs carries a sampling error of about 7 %. Seeds 2 and 3 gave 3.583 and 3.519 mV um
+for the nfet, 5.919 and 5.816 mV um for the pfet, and 2.332 and 2.258 % um for the resistor.
+
+What the fits show:
+
+- The kit scales the nfet's VT mismatch by a geometry factor, ``(0.008*8/l+0.992)*(0.035*7/w+0.965)*
+  (0.001*56/(w*l)+0.999)``, which is 1.35 at 1 x 1 um and 0.98 at 16 x 16 um. The plain Pelgrom law cannot
+  follow it, so the nfet's residual is 20 to 30 % (the kit's own sigmas fitted the same way give 23.6 % at
+  1 x 1 um). At seed 1 the 8 x 8 um point came out 19 % below its kit value, 2.7 times its sampling error, and
+  took the worst residual. The pfet has no such factor.
+- The kit draws no beta mismatch. The small A_beta follows dVT pair by pair (correlation -0.9998), because
+  BSIM4's mobility degradation depends on the threshold, so it is not an independent term.
+- The res_high_po head has its own mismatch term (6.3 % um^0.5 over sqrt(W)) and carries about a fifth of the
+  resistance at W = 0.35 um, so the whole resistor matches worse than its body term alone.
+
+pytest (tests/test_match.py) compares A_VT of both devices with the value that the kit's model file implies,
+with sw_mm_vth0 read from the file, within 10 %, and checks that twice the value fails. Further cases cover the
+extraction and the fit on synthetic curves (a dropped square root gives a large residual), the residual's pick
+in both orders, and truncated raw files, a missing pair, a deck error, an error line, the seed and pair limits
+and garbled or incomplete files.
+
+
+Noise
+=====
+
+Run
+---
+
+``orgel-sizer noise`` runs one deck a corner. It holds nfet_01v8 and pfet_01v8 at L = 0.5, 2 and 16 um,
+W = 2 and 10 um and gm/ID = 8, 14 and 20 1/V, each with its own gate source and a zero-volt drain source read
+through a 1 Ohm CCVS, drain at 0.9 V and VSB = 0. The gate voltage of each device at each temperature comes from
+the gm/ID tables of that corner, and the operating point of the noise deck gives the current and gm used in the
+fit. A res_high_po of 0.35 x 160 um (the DAC's degeneration in one piece) has 0.15 V across it, and at tt,
+27 C a res_xhigh_po of the same size as well. The control section loops over the three temperatures and runs one
+.noise analysis a device from 0.01 Hz to 100 GHz at 10 points a decade. The band reaches that high because at
+L = 0.5 um the flicker noise stays ten times the white level up to 2.5 MHz. The five corners took 18 and 26 s in two
+runs on this machine with two at a time.
+
+Fit
+---
+
+- The white level of each point is the mean of its flattest decade, which must spread less than 5 %, and
+  gamma = S_white / (4 k T gm).
+- The flicker part is fitted over the band from 0.01 Hz in which it is at least ten times the white level, which
+  must span a decade. It is referred to the gate, S_vg = KF / (W L f^EF), with W and L in um and f in Hz.
+- Each device, corner and temperature gets one gamma (the geometric mean of its points), one EF (the slope
+  within each point, pooled) and one KF. Every point keeps its own gamma and KF in noise.json. The residual is
+  the greatest relative deviation of the fit from a point.
+
+Run: ``make char`` (``orgel-sizer noise``) on this machine. The table gives tt; the other corners lie within
+0.011 of gamma and within 3 % of KF of these values (all of them are in noise.json).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 12 24 14 8 22
+
+   * - Device
+     - Temp
+     - gamma
+     - Residual (W/L/gm/ID)
+     - KF (V2 um2 Hz^(EF-1))
+     - EF
+     - Residual (W/L/gm/ID)
+   * - nfet
+     - -20 C
+     - 1.919
+     - +18 % (2/0.5/20)
+     - 2.78e-10
+     - 0.840
+     - -26 % (2/2/8)
+   * - nfet
+     - 27 C
+     - 1.947
+     - +24 % (2/0.5/20)
+     - 2.91e-10
+     - 0.840
+     - -23 % (2/2/8)
+   * - nfet
+     - 85 C
+     - 1.839
+     - +42 % (10/0.5/20)
+     - 3.28e-10
+     - 0.840
+     - +34 % (10/0.5/14)
+   * - pfet
+     - -20 C
+     - 0.814
+     - +86 % (2/0.5/20)
+     - 1.85e-10
+     - 1.000
+     - +86 % (10/0.5/14)
+   * - pfet
+     - 27 C
+     - 0.747
+     - +67 % (2/16/20)
+     - 2.18e-10
+     - 1.000
+     - +97 % (2/0.5/14)
+   * - pfet
+     - 85 C
+     - 0.761
+     - +44 % (2/16/20)
+     - 2.28e-10
+     - 1.000
+     - +73 % (2/0.5/14)
+
+The group values are a summary, and the residuals say how far they carry. The sizer uses the points nearest its
+operating point. Nearest the DAC's main device (nfet, 10/16 um, tt), gamma is 2.17, 2.17 and 1.80 at gm/ID = 8,
+14 and 20 1/V at 27 C, and 1.38 at gm/ID = 20 1/V and 85 C.
+
+What the fits show:
+
+- The nfet's gamma lies between 1.29 and 2.37 over the points, well above the long-channel 2/3. The kit's cards
+  select BSIM4's thermal noise mode 1 (``tnoimod = 1``).
+- The pfet's gamma at gm/ID = 20 1/V is 0.43 to 0.79, below the shot-noise value there (0.97 at 27 C). That bias
+  lies above the shoulder of the pfet's gm/ID curve; at L = 16 um and 27 C the 10 um device carries 0.7 nA.
+- KF depends on bias (the cards set only the ``noia`` flicker term), by a factor of 1.9 for the nfet and 4.2
+  for the pfet over the points. It is highest for the 2 x 16 um devices at gm/ID = 20 1/V and lowest for the
+  10 x 0.5 um ones. EF is the model's own value at every point (0.84 and 1).
+
+Resistors
+---------
+
+The current noise of res_high_po over 4kT/R, with R from the operating point, is 0.9999997 at every corner and
+temperature. R at 27 C is 160.15 kOhm at tt, sf and fs, 154.94 kOhm at ss and 165.74 kOhm at ff (the kit's
+polysilicon width shift moves it). Both of its R elements, body and head, carry thermal noise.
+
+res_xhigh_po is different. At tt, 27 C the resistor of the same size reads 1.180 MOhm, of which the two heads
+are 224 Ohm. Its current noise is 2.66e-30 A2/Hz, 1.896e-4 of 4kT/R, and the heads alone would give 1.898e-4. The
+body makes no noise in ngspice, because the kit writes it as a resistor whose value depends on its own voltage.
+That is why the units are degenerated with res_high_po, and a res_xhigh_po anywhere in a noise bench would make
+the bench read low.
+
+Checks
+------
+
+pytest (tests/test_noise.py) holds these comparisons, each made so that 2kT in place of 4kT, or half the level,
+fails:
+
+- a fresh .noise run of one fit point (nfet 10/2 um, gm/ID = 14 1/V): the white level over 4 k T gamma gm, with k
+  and T written out in the test, is 1.001, and the flicker part over the point's KF and EF is 1.000 at 1 Hz and
+  100 Hz;
+- a fresh point between the fit points (nfet 5/4 um, gm/ID = 11 1/V) lies inside the recorded residuals (white
+  1.136 against a residual of 0.24, flicker 1.086 against 0.23);
+- a fresh res_high_po of 0.69 x 40 um gives 1.0000 of 4kT/R, and its R agrees with a hand calculation from the
+  kit's sheet and head resistance within 0.5 %.
+
+Further cases cover the fit on synthetic spectra (exact gamma, KF and EF), the residual's pick in both orders,
+the flatness and band limits just inside and just outside, missing or foreign tables, the made-up corner nokit,
+garbled and incomplete noise files, truncated and missing raw files, an error line and a crash of ngspice.
+
+
+Model limits seen here
+======================
+
+- res_xhigh_po has a noiseless body in ngspice (above).
+- The nfet_01v8 VT mismatch grows faster than 1/sqrt(W L) for narrow, short and small devices, so a plain
+  Pelgrom fit over 1 to 256 um2 keeps a residual of 20 to 30 %.
+- The short pfet_01v8 has a second gm/ID hump at low VGS, and every pfet from 0.5 um has a shoulder near
+  17 1/V. The table search for gm/ID takes the crossing at the highest VGS.
+- The thermal noise of both devices is far from the textbook gamma, and KF moves with bias.

@@ -6,10 +6,12 @@ We track here every finding against the plan of the ambient DAC ("Ambient-light 
 the fix that the plan now carries, and the test or run that must show the fix works. A finding is closed only when
 that test or run exists in the project and passes.
 
-At present the project contains only dac_core, which holds the eight steered units and the reference branch. The
-decoder, the cascode drivers, the gate-line filter, the FAST_START switch, the benches of the whole block and the
-sizer are not built yet. Of the tests and runs named below, only the cut check of case 5 of the second review and
-the layout checks of the last section exist, and every other row says what it is waiting for.
+At present the project contains dac_core, which holds the eight steered units and the reference branch, and the
+characterisation steps of the sizer (gm/ID tables, matching and noise fits). The decoder, the cascode drivers, the
+gate-line filter, the FAST_START switch, the benches of the whole block and the sizing and verification steps are
+not built yet. Of the tests and runs named below, only the resistor noise run of finding 6, the cut check of
+case 5 of the second review and the layout checks of the last section exist, and every other row says what it is
+waiting for.
 
 
 Findings of the first review
@@ -89,8 +91,10 @@ filter), at tt unless the row says otherwise.
      - The units are degenerated with res_high_po, whose model carries the full 4kT/R.
      - A .noise run of a single res_high_po compared with 4kT/R, and a note on res_xhigh_po in the list of known
        model limits.
-     - Not built yet. dac_core already uses res_high_po_0p35, but the noise run belongs to the noise step of the
-       sizer, which does not exist.
+     - Built. ``orgel-sizer noise`` holds a lone res_high_po (0.35 x 160 um) against 4kT/R at every corner and
+       temperature and reads 0.9999997 of it each time. A res_xhigh_po of the same size at tt, 27 C reads
+       1.896e-4 of 4kT/R, which is the share of its two heads, so its body makes no noise. Both runs and the
+       note are in "Characterisation of the kit" (sections Resistors and Model limits seen here).
    * - 7
      - Noise, compliance and area do not close with a 40/16 main device.
      - high
@@ -144,7 +148,10 @@ filter), at tt unless the row says otherwise.
      - Verify compares bare pairs without degeneration at both ends of the fitted range as well as the sized unit,
        and fails when the residual of the fit exceeds 15 %.
      - The patch pelgrom_no_sqrt applied to a copy must make verify fail.
-     - Not built yet. The matching fit, verify and the patch do not exist.
+     - Partly built. ``orgel-sizer match`` fits A_VT, A_beta and A_R and records each residual. Verify and
+       the patch do not exist yet. The plain fit over 1 to 256 um2 leaves the nfet at a residual of 25.2 %
+       (seed 1), because the kit scales the nfet's VT mismatch with its geometry, so a 15 % bound on the residual
+       would fail on the kit itself. That has to be settled when verify is built.
 
 
 Cases from a second review

@@ -6,7 +6,8 @@ ambient-light cancellation DAC of a PPG read channel, which sinks (code + 1) x 1
 
 The project now holds `dac_core`: the eight steered units and the reference branch of that DAC, written
 from `design/ambient_dac/sizes.toml` into an xschem schematic and a layout (Magic draws the devices,
-klayout.db places and wires them).
+klayout.db places and wires them), and the first steps of the sizer, which characterise the kit in ngspice
+(gm/ID tables, Pelgrom coefficients and noise fits, described in `doc/characterisation.rst`).
 
 ## Commands
 
@@ -16,7 +17,7 @@ and install the package with its test requirements into it.
 | Purpose | Command |
 |---|---|
 | Main job: build dac_core from sizes.toml and sign it off | `make signoff` |
-| Tests: build every netlist and layout from source, then run pytest | `make test` |
+| Tests: build every netlist, layout and characterisation table from source, then run pytest | `make test` |
 
 `make char` characterises the kit in ngspice and writes what the sizer knows about it into `build/char`:
 
@@ -73,9 +74,9 @@ The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`). Simulations load
 
 | Folder | Contents |
 |---|---|
-| src/orgel_sizer/ | the tool: sizes reader, schematic writer, layout writer, checks |
+| src/orgel_sizer/ | the tool: characterisation and fits, table reader, sizes reader, schematic writer, layout writer, checks |
 | design/ambient_dac/ | sizes.toml and the generated xschem schematic |
 | signoff/ | ambient_dac.toml, the locked ambient_dac.limits.toml, pending |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table, and the generated plots in doc/figures |
 | tests/ | pytest; tests/cases/ holds inputs we write |
 | build/ | everything generated, never committed |
