@@ -114,7 +114,7 @@ generated files. Each PNG carries that notice in its description field.
 
 .. image:: figures/gm_id_pfet_tt.png
 
-What the tables show at tt, 27 C, VDS = 0.9 V and VSB = 0:
+What the tables show at tt, 27 C, VDS = 0.9 V and VSB = 0 (``make char`` at commit f4c9533):
 
 - The greatest gm/ID of the nfet is 30.7 1/V at L = 0.15 um and 26.8 to 27.3 1/V from 0.5 to 20 um.
 - The greatest gm/ID of the pfet is 30.4 to 31.8 1/V from 0.5 to 20 um. At 0.15 um it peaks at 25.2 1/V at
@@ -233,7 +233,8 @@ Coefficients
 sigma is that of one device, sigma = A / sqrt(W L) with W and L in um, so a pair differs by sqrt(2) times as
 much. Each coefficient is fitted over the five geometries with the slope held at -1/2 in log space, and its
 residual is the greatest |sigma / (A / sqrt(W L)) - 1| over them. Run: ``make char`` (``orgel-sizer match``,
-seed 1, 100 pairs, 27 C) on this machine.
+seed 1, 100 pairs, 27 C) at commit f4c9533 on this machine; the CI run on a clean clone of that commit wrote a
+byte-identical match.json.
 
 .. list-table::
    :header-rows: 1
@@ -361,21 +362,24 @@ Fit
   within each point, pooled) and one KF. Every point keeps its own gamma and KF in noise.json. The residual is
   the greatest relative deviation of the fit from a point.
 
-Run: ``make char`` (``orgel-sizer noise``) on this machine. The table gives tt; the other corners lie within
-0.011 of gamma and within 3 % of KF of these values (all of them are in noise.json).
+Run: ``make char`` (``orgel-sizer noise``) at commit f4c9533 on this machine; the CI run on a clean clone of that
+commit wrote a byte-identical noise.json. The residual column names the point where it
+falls, as W/L/gm/ID in um, um and 1/V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 8 12 24 14 8 22
+   :widths: 9 8 8 10 20 12 8 25
 
    * - Device
+     - Corner
      - Temp
      - gamma
-     - Residual (W/L/gm/ID)
+     - Residual
      - KF (V2 um2 Hz^(EF-1))
      - EF
-     - Residual (W/L/gm/ID)
+     - Residual
    * - nfet
+     - tt
      - -20 C
      - 1.919
      - +18 % (2/0.5/20)
@@ -383,6 +387,7 @@ Run: ``make char`` (``orgel-sizer noise``) on this machine. The table gives tt; 
      - 0.840
      - -26 % (2/2/8)
    * - nfet
+     - tt
      - 27 C
      - 1.947
      - +24 % (2/0.5/20)
@@ -390,13 +395,111 @@ Run: ``make char`` (``orgel-sizer noise``) on this machine. The table gives tt; 
      - 0.840
      - -23 % (2/2/8)
    * - nfet
+     - tt
      - 85 C
      - 1.839
      - +42 % (10/0.5/20)
      - 3.28e-10
      - 0.840
      - +34 % (10/0.5/14)
+   * - nfet
+     - ss
+     - -20 C
+     - 1.917
+     - +19 % (2/0.5/20)
+     - 2.81e-10
+     - 0.840
+     - -26 % (2/2/8)
+   * - nfet
+     - ss
+     - 27 C
+     - 1.944
+     - +25 % (2/0.5/20)
+     - 2.94e-10
+     - 0.840
+     - -23 % (2/2/8)
+   * - nfet
+     - ss
+     - 85 C
+     - 1.837
+     - +42 % (10/0.5/20)
+     - 3.31e-10
+     - 0.840
+     - +36 % (10/0.5/14)
+   * - nfet
+     - ff
+     - -20 C
+     - 1.921
+     - +18 % (10/0.5/20)
+     - 2.76e-10
+     - 0.840
+     - -25 % (2/2/8)
+   * - nfet
+     - ff
+     - 27 C
+     - 1.950
+     - +24 % (10/0.5/20)
+     - 2.89e-10
+     - 0.840
+     - -22 % (10/16/8)
+   * - nfet
+     - ff
+     - 85 C
+     - 1.840
+     - +42 % (10/0.5/20)
+     - 3.25e-10
+     - 0.840
+     - +32 % (10/0.5/14)
+   * - nfet
+     - sf
+     - -20 C
+     - 1.924
+     - +18 % (10/0.5/20)
+     - 2.78e-10
+     - 0.840
+     - -26 % (2/2/8)
+   * - nfet
+     - sf
+     - 27 C
+     - 1.952
+     - +24 % (10/0.5/20)
+     - 2.91e-10
+     - 0.840
+     - -23 % (2/2/8)
+   * - nfet
+     - sf
+     - 85 C
+     - 1.842
+     - +42 % (10/0.5/20)
+     - 3.28e-10
+     - 0.840
+     - +34 % (10/0.5/14)
+   * - nfet
+     - fs
+     - -20 C
+     - 1.915
+     - +20 % (2/0.5/20)
+     - 2.79e-10
+     - 0.840
+     - -26 % (2/2/8)
+   * - nfet
+     - fs
+     - 27 C
+     - 1.941
+     - +25 % (2/0.5/20)
+     - 2.92e-10
+     - 0.840
+     - -22 % (2/2/8)
+   * - nfet
+     - fs
+     - 85 C
+     - 1.836
+     - +42 % (10/0.5/20)
+     - 3.28e-10
+     - 0.840
+     - +34 % (10/0.5/14)
    * - pfet
+     - tt
      - -20 C
      - 0.814
      - +86 % (2/0.5/20)
@@ -404,6 +507,7 @@ Run: ``make char`` (``orgel-sizer noise``) on this machine. The table gives tt; 
      - 1.000
      - +86 % (10/0.5/14)
    * - pfet
+     - tt
      - 27 C
      - 0.747
      - +67 % (2/16/20)
@@ -411,12 +515,109 @@ Run: ``make char`` (``orgel-sizer noise``) on this machine. The table gives tt; 
      - 1.000
      - +97 % (2/0.5/14)
    * - pfet
+     - tt
      - 85 C
      - 0.761
      - +44 % (2/16/20)
      - 2.28e-10
      - 1.000
      - +73 % (2/0.5/14)
+   * - pfet
+     - ss
+     - -20 C
+     - 0.812
+     - +86 % (2/0.5/20)
+     - 1.87e-10
+     - 1.000
+     - +89 % (10/0.5/14)
+   * - pfet
+     - ss
+     - 27 C
+     - 0.747
+     - +67 % (2/16/20)
+     - 2.2e-10
+     - 1.000
+     - +97 % (10/0.5/14)
+   * - pfet
+     - ss
+     - 85 C
+     - 0.760
+     - +44 % (2/16/20)
+     - 2.3e-10
+     - 1.000
+     - +72 % (2/0.5/14)
+   * - pfet
+     - ff
+     - -20 C
+     - 0.814
+     - +86 % (2/0.5/20)
+     - 1.83e-10
+     - 1.000
+     - +84 % (10/0.5/14)
+   * - pfet
+     - ff
+     - 27 C
+     - 0.748
+     - +67 % (2/16/20)
+     - 2.16e-10
+     - 1.000
+     - +98 % (2/0.5/14)
+   * - pfet
+     - ff
+     - 85 C
+     - 0.761
+     - +44 % (2/16/20)
+     - 2.26e-10
+     - 1.000
+     - +74 % (2/0.5/14)
+   * - pfet
+     - sf
+     - -20 C
+     - 0.811
+     - +87 % (2/0.5/20)
+     - 1.85e-10
+     - 1.000
+     - +86 % (10/0.5/14)
+   * - pfet
+     - sf
+     - 27 C
+     - 0.747
+     - +66 % (2/16/20)
+     - 2.17e-10
+     - 1.000
+     - +97 % (2/0.5/14)
+   * - pfet
+     - sf
+     - 85 C
+     - 0.760
+     - +43 % (2/16/20)
+     - 2.28e-10
+     - 1.000
+     - +71 % (2/0.5/14)
+   * - pfet
+     - fs
+     - -20 C
+     - 0.815
+     - +85 % (2/0.5/20)
+     - 1.85e-10
+     - 1.000
+     - +86 % (10/0.5/14)
+   * - pfet
+     - fs
+     - 27 C
+     - 0.747
+     - +68 % (2/16/20)
+     - 2.18e-10
+     - 1.000
+     - +96 % (2/0.5/14)
+   * - pfet
+     - fs
+     - 85 C
+     - 0.761
+     - +45 % (2/16/20)
+     - 2.28e-10
+     - 1.000
+     - +75 % (2/0.5/14)
 
 The group values are a summary, and the residuals say how far they carry. The sizer uses the points nearest its
 operating point. Nearest the DAC's main device (nfet, 10/16 um, tt), gamma is 2.17, 2.17 and 1.80 at gm/ID = 8,
