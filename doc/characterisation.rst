@@ -329,7 +329,8 @@ What the fits show:
   resistance at W = 0.35 um, so the whole resistor matches worse than its body term alone.
 
 pytest (tests/test_match.py) compares A_VT of both devices with the value that the kit's model file implies,
-with sw_mm_vth0 read from the file, within 10 %, and checks that twice the value fails. Further cases cover the
+with sw_mm_vth0 read from the file, within 10 %, and A_R with the 2.456 % um that the body and head terms imply
+together, within 10 %. Twice the value fails each comparison. Further cases cover the
 extraction and the fit on synthetic curves (a dropped square root gives a large residual), the residual's pick
 in both orders, and truncated raw files, a missing pair, a deck error, an error line, the seed and pair limits
 and garbled or incomplete files.

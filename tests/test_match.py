@@ -139,6 +139,30 @@ def test_factor_of_two_fails_the_comparison(run, device):
     assert not agrees(measured, 2.0 * kit_a_vt(device))
 
 
+def kit_a_r():
+    """A_R in % um that the kit's two terms imply at 27 C, each weighted by its nominal share of the resistance.
+    Body: 325 Ohm/sq over (l + 0.247) / weff with the mismatch term over sqrt(w l); head: 345.8312 Ohm over
+    (weff + 0.1558) with its own term over sqrt(w) (.subckt sky130_fd_pr__res_high_po)."""
+    body_term = 100 * kit_coefficient("sw_mm_sky130_fd_pr__res_high_po")
+    head_term = 100 * kit_coefficient("sw_mm_sky130_fd_pr__res_generic_po_head")
+    sigmas = []
+    for w, l in match.RESISTOR_SIZES:
+        width = w - 0.001 - 0.0672 * max(0.69 - w, 0.0)
+        body = 325 * (l + 0.247) / width
+        head = 345.8312 / (width + 0.1558)
+        sigmas.append(math.hypot(body * body_term / math.sqrt(w * l), head * head_term / math.sqrt(w)) / (body + head))
+    return match.fit([w * l for w, l in match.RESISTOR_SIZES], sigmas).value
+
+
+def test_resistor_coefficient_agrees_with_kit(run):
+    measured = match.load(run / "match.json").devices["res_high_po"].coefficients["r"].value
+    implied = kit_a_r()
+    assert agrees(measured, implied)
+    assert not agrees(2.0 * measured, implied)
+    # The body term alone is not the whole resistor
+    assert implied > 1.1 * 100 * kit_coefficient("sw_mm_sky130_fd_pr__res_high_po")
+
+
 def test_file_holds_every_geometry(run):
     path = run / "match.json"
     result = match.load(path)
@@ -234,7 +258,7 @@ def test_missing_file_fails(tmp_path):
         match.load(tmp_path / "match.json")
 
 
-@pytest.mark.parametrize("case, message", [("match_garbled.json", "not a readable match file"),
+@pytest.mark.parametrize("case, message", [("match_garbled.json", "is not valid JSON"),
                                            ("match_incomplete.json", "incomplete, no vt")])
 def test_bad_file_fails(case, message):
     with pytest.raises(ToolError, match=message):

@@ -45,3 +45,20 @@ def test_run_lines_fails_on_a_nonzero_exit(tmp_path):
     with pytest.raises(ToolError, match="exited with 3"):
         tools.run_lines([sys.executable, "-c", "print('partial'); raise SystemExit(3)"], tmp_path, "child.log")
     assert (tmp_path / "child.log").read_text() == "partial\n"
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot be read, no such file \\(run the step first\\)"),
+                                           ('{"a": 1', "is not valid JSON"), (b"\xff\xfe{}", "is not valid JSON")])
+def test_read_json_fails_on_a_missing_or_garbled_file(tmp_path, text, message):
+    path = tmp_path / "figures.json"
+    if isinstance(text, str):
+        path.write_text(text)
+    elif text is not None:
+        path.write_bytes(text)
+    with pytest.raises(ToolError, match=message):
+        tools.read_json(path, "the step")
+
+
+def test_read_json_reads_a_whole_file(tmp_path):
+    (tmp_path / "figures.json").write_text('{"a": [1, 2.5]}\n')
+    assert tools.read_json(tmp_path / "figures.json", "the step") == {"a": [1, 2.5]}

@@ -298,12 +298,7 @@ def write(path, result):
 
 def load(path):
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise tools.ToolError(f"{path}: no such file (run orgel-sizer match first)") from None
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise tools.ToolError(f"{path}: not a readable match file ({error})") from None
+    data = tools.read_json(path, "orgel-sizer match")
     field = functools.partial(_field, path)
     if field(data, "format", int) != FORMAT:
         raise tools.ToolError(f"{path}: match format {data['format']}, this tool reads {FORMAT}")

@@ -415,14 +415,7 @@ class Noise:
 def load(path):
     """noise.json, checked for every fit of every corner it names"""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise tools.ToolError(f"{path}: no such file (run orgel-sizer noise first)") from None
-    except OSError as error:
-        raise tools.ToolError(f"{path}: cannot be read ({error.strerror})") from None
-    except ValueError as error:
-        raise tools.ToolError(f"{path}: not valid JSON ({error})") from None
+    data = tools.read_json(path, "orgel-sizer noise")
     if not isinstance(data, dict):
         raise tools.ToolError(f"{path}: not a noise file")
     missing = [key for key in ("format", "kit", "digests", "temps", "fits", "points", "resistors", "xhigh")

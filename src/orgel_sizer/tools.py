@@ -1,6 +1,7 @@
 """Running the EDA tools, and writing outputs so that a failed step leaves nothing behind."""
 
 import contextlib
+import json
 import os
 from pathlib import Path
 import shutil
@@ -90,6 +91,19 @@ def _text(output):
     if isinstance(output, bytes):
         return output.decode(errors="replace")
     return output
+
+
+def read_json(path, producer):
+    """A JSON file that a step of ours wrote; a missing, unreadable or garbled file fails and names the step"""
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ToolError(f"{path}: cannot be read, no such file (run {producer} first)") from None
+    except OSError as error:
+        raise ToolError(f"{path}: cannot be read ({error.strerror})") from None
+    except (UnicodeDecodeError, ValueError) as error:
+        raise ToolError(f"{path}: is not valid JSON ({error})") from None
 
 
 def subckt_ports(text, cell):

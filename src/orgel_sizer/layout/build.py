@@ -7,7 +7,7 @@ import time
 
 import klayout.db as db
 
-from .. import sizes as sizes_module
+from .. import sizes as sizes_module, tools
 from ..tools import ToolError, staged
 from . import assemble, magic
 
@@ -102,12 +102,7 @@ def area_report(top, plan, sizes_source):
 def read_area(path):
     """The area report beside a built GDS, checked for every figure that a reader needs"""
     path = Path(path)
-    try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise ToolError(f"{path}: cannot be read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise ToolError(f"{path}: is not valid JSON ({error})") from None
+    report = tools.read_json(path, "orgel-sizer layout")
     figures = ["width_um", "height_um", "area_um2", "device_area_um2", "fill"]
     figures += [f"parts.{name}.{key}" for name in PARTS for key in ("count", "area_um2")]
     for figure in figures:
