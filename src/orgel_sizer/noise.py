@@ -362,7 +362,7 @@ def run_corner(corner, members, gate, folder):
     return parse(folder, corner, members, gate, xhigh), time.monotonic() - start
 
 
-def measure(corners, tables, out, run, jobs=None, stream=sys.stdout):
+def measure(corners, tables, out, run, jobs=None, stream=None):
     """Noise fits of every corner into out; a failure leaves no out behind"""
     out = Path(out)
     out.unlink(missing_ok=True)
@@ -375,7 +375,7 @@ def measure(corners, tables, out, run, jobs=None, stream=sys.stdout):
         members, gate = prepared[corner]
         result, seconds = run_corner(corner, members, gate, Path(run) / corner)
         with lock:
-            print(f"noise: {corner} done ({seconds:.1f} s)", file=stream, flush=True)
+            print(f"noise: {corner} done ({seconds:.1f} s)", file=stream or sys.stdout, flush=True)
         return result
 
     with ThreadPoolExecutor(max_workers=jobs or characterise.workers()) as pool:
