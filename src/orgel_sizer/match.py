@@ -346,10 +346,7 @@ def match(out, run_folder, seed, pairs, section=SECTION):
     """Run the pairs, fit the coefficients and write out; a failure leaves no file at out"""
     out = Path(out)
     out.unlink(missing_ok=True)
-    if pairs < 2:
-        raise tools.ToolError(f"--pairs {pairs}: a sigma needs at least 2 pairs")
-    if seed < 1:
-        raise tools.ToolError(f"--seed {seed}: ngspice takes a seed of 1 or more")
+    spice.check_draws(pairs, "pairs", seed)
     kit.check_section(section)
 
     start = time.monotonic()

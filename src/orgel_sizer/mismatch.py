@@ -149,10 +149,7 @@ def table_rows(samples):
 
 # RUN
 def measure(sizes_path, netlist_path, run_folder, copies=SAMPLES, seed=SEED):
-    if copies < 2:
-        raise tools.ToolError(f"--samples {copies}: a sigma needs at least 2 samples")
-    if seed < 1:
-        raise tools.ToolError(f"--seed {seed}: ngspice takes a seed of 1 or more")
+    spice.check_draws(copies, "samples", seed)
     sizes = load_sizes(sizes_path)
     netlist = spice.check_netlist(netlist_path)
     models = spice.model_cards(SECTION)

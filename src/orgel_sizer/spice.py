@@ -150,6 +150,14 @@ def code_steps(vc, measure):
 
 
 # RUN
+def check_draws(count, option, seed):
+    """A mismatch run needs two draws for a sigma and a seed that ngspice takes"""
+    if count < 2:
+        raise tools.ToolError(f"--{option} {count}: a sigma needs at least 2 {option}")
+    if seed < 1:
+        raise tools.ToolError(f"--seed {seed}: ngspice takes a seed of 1 or more")
+
+
 def simulate(run_folder, deck_name, text, log_name):
     run_folder = Path(run_folder)
     run_folder.mkdir(parents=True, exist_ok=True)
