@@ -3,17 +3,21 @@
 PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-SIZER := $(PYTHON) -m orgel_sizer.cli
+# PYTHONPATH keeps a copy of the project (a planted fault) on its own sources, not on those the venv points at
+SIZER := PYTHONPATH=src $(PYTHON) -m orgel_sizer.cli
+SPEC := specs/ambient_dac.toml
 SIZES := design/ambient_dac/sizes.toml
 SIGNOFF_CONFIG := signoff/ambient_dac.toml
 
 SOURCES := $(wildcard src/orgel_sizer/*.py src/orgel_sizer/layout/*.py)
+LIMITS := signoff/ambient_dac.limits.toml
 CHAR := build/char
 CORNERS := tt ss ff sf fs
 TABLES := $(foreach corner,$(CORNERS),$(CHAR)/$(corner).npz)
 CHAR_SOURCES := $(addprefix src/orgel_sizer/,characterise.py kit.py rawfile.py spice.py tools.py)
 
-.PHONY: all venv schematic layout char char-benchmark test signoff core-steps core-compliance core-mismatch lock clean
+.PHONY: all venv schematic layout char char-benchmark size verify test signoff core-steps core-compliance core-mismatch \
+	lock clean
 
 all: build/netlist/dac_core.spice build/gds/dac_core.gds
 
@@ -48,16 +52,30 @@ $(FIGURES) &: $(CHAR)/tt.npz src/orgel_sizer/plots.py src/orgel_sizer/table.py
 $(CHAR)/noise.json: $(TABLES) src/orgel_sizer/noise.py src/orgel_sizer/table.py $(CHAR_SOURCES)
 	$(SIZER) noise --tables $(CHAR) --out $@
 
-$(CHAR)/match.json: src/orgel_sizer/match.py src/orgel_sizer/mismatch.py $(CHAR_SOURCES)
+$(CHAR)/match.json: src/orgel_sizer/match.py src/orgel_sizer/mismatch.py src/orgel_sizer/pelgrom.py $(CHAR_SOURCES)
 	$(SIZER) match --out $@
 
-char: $(TABLES) $(CHAR)/match.json $(CHAR)/noise.json $(FIGURES)
+$(CHAR)/resistors.json: src/orgel_sizer/resistors.py $(LIMITS) $(CHAR_SOURCES)
+	$(SIZER) resistors --limits $(LIMITS) --out $@
+
+CHAR_FILES := $(TABLES) $(CHAR)/match.json $(CHAR)/noise.json $(CHAR)/resistors.json
+
+char: $(CHAR_FILES) $(FIGURES)
 
 char-benchmark: $(VENV)/installed
 	$(SIZER) char-benchmark
 
+# SIZING
+# size rewrites the committed sizes.toml; verify holds its predictions against ngspice on the built views
+size: $(CHAR_FILES)
+	$(SIZER) size $(SPEC) --out $(SIZES)
+
+verify:
+	$(SIZER) verify --spec $(SPEC) --sizes $(SIZES)
+
 # CHECKS
 test: all char
+	$(SIZER) verify --spec $(SPEC) --sizes $(SIZES)
 	$(PYTHON) -m pytest -q
 
 signoff: all

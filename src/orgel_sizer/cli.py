@@ -3,6 +3,7 @@ import sys
 
 from . import compliance, core, kit, mismatch, steps
 from .sizes import SizesError
+from .spec import SpecError
 from .tools import ToolError
 
 DEFAULT_SIZES = "design/ambient_dac/sizes.toml"
@@ -162,10 +163,27 @@ def main(argv=None):
     noise.add_arguments(command)
     command.set_defaults(handler=noise.main)
 
+    from . import resistors
+    command = commands.add_parser("resistors", help="res_high_po segments at every corner of the limits file, "
+                                  "with its passives, and temperature")
+    resistors.add_arguments(command)
+    command.set_defaults(handler=resistors.main)
+
+    from . import search
+    command = commands.add_parser("size", help="size the units, cascodes, degeneration and VC from a specification")
+    search.add_arguments(command)
+    command.set_defaults(handler=search.main)
+
+    command = commands.add_parser("verify", help="hold the sizer's predictions against ngspice on the sized unit "
+                                  "and core")
+    from . import verify
+    verify.add_arguments(command)
+    command.set_defaults(handler=verify.main)
+
     args = parser.parse_args(argv)
     try:
         status = args.handler(args)
-    except (SizesError, ToolError) as error:
+    except (SizesError, SpecError, ToolError) as error:
         print(f"orgel-sizer: {error}", file=sys.stderr)
         return 1
     return status or 0
