@@ -182,6 +182,12 @@ def run_folder_of(run_folder, corner, temp):
     return Path(run_folder) / f"{corner.name}_{temp:g}C"
 
 
+def run_point(netlist, models, corner, temp, sizes, folder, limit):
+    """One corner and temperature in its own folder, from a checked netlist and the corner's model cards"""
+    output = spice.simulate(folder, DECK, deck(netlist, models, corner, temp, sizes.vc, sizes.iref_ua), LOG)
+    return summarise(corner, temp, parse(output, Path(folder) / LOG), limit)
+
+
 def measure(sizes_path, netlist_path, limits_path, run_folder, jobs=2):
     sizes = load_sizes(sizes_path)
     netlist = spice.check_netlist(netlist_path)
@@ -191,10 +197,8 @@ def measure(sizes_path, netlist_path, limits_path, run_folder, jobs=2):
     runs = [(corner, temp) for corner in corners for temp in temps]
 
     def simulate(corner, temp):
-        folder = run_folder_of(run_folder, corner, temp)
-        text = deck(netlist, models[corner.name], corner, temp, sizes.vc, sizes.iref_ua)
-        output = spice.simulate(folder, DECK, text, LOG)
-        return summarise(corner, temp, parse(output, folder / LOG), limit)
+        return run_point(netlist, models[corner.name], corner, temp, sizes, run_folder_of(run_folder, corner, temp),
+                         limit)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(simulate, corner, temp) for corner, temp in runs]

@@ -39,26 +39,29 @@ def main_gate_net(branch):
     return "REF" if branch == REFERENCE else "VGF"
 
 
-def devices(sizes):
-    """Schematic-level devices: a segmented resistor, a main device and two cascodes per branch."""
-    result = []
-    for branch in branches():
-        source, drain = f"S{branch}", f"D{branch}"
-        on_gate, off_gate = gate_nets(branch)
-        # The resistor is drawn as separate straight segments in series, and the schematic shows each.
-        segments = sizes.resistor.segments
-        nodes = ["VSS"] + [f"R{branch}N{i}" for i in range(1, segments)] + [source]
-        for i in range(segments):
-            result.append(Device(f"R{branch}_{i}", "res",
-                                 {"p": nodes[i + 1], "m": nodes[i], "b": "VSS"},
-                                 {"w": sizes.resistor.w, "l": sizes.resistor.segment_l}))
-        result.append(Device(f"M{branch}", "nfet",
-                             {"d": drain, "g": main_gate_net(branch), "s": source, "b": "VSS"},
-                             {"w": sizes.main.total_w, "l": sizes.main.l, "nf": sizes.main.fingers}))
-        result.append(Device(f"CO{branch}", "nfet",
-                             {"d": output_net(branch), "g": on_gate, "s": drain, "b": "VSS"},
-                             {"w": sizes.cascode.total_w, "l": sizes.cascode.l, "nf": sizes.cascode.fingers}))
-        result.append(Device(f"CD{branch}", "nfet",
-                             {"d": "DUMP", "g": off_gate, "s": drain, "b": "VSS"},
-                             {"w": sizes.cascode.total_w, "l": sizes.cascode.l, "nf": sizes.cascode.fingers}))
+def branch_devices(sizes, branch):
+    """Schematic-level devices of one branch: a segmented resistor, a main device and two cascodes."""
+    source, drain = f"S{branch}", f"D{branch}"
+    on_gate, off_gate = gate_nets(branch)
+    # The resistor is drawn as separate straight segments in series, and the schematic shows each.
+    segments = sizes.resistor.segments
+    nodes = ["VSS"] + [f"R{branch}N{i}" for i in range(1, segments)] + [source]
+    result = [Device(f"R{branch}_{i}", "res",
+                     {"p": nodes[i + 1], "m": nodes[i], "b": "VSS"},
+                     {"w": sizes.resistor.w, "l": sizes.resistor.segment_l})
+              for i in range(segments)]
+    result.append(Device(f"M{branch}", "nfet",
+                         {"d": drain, "g": main_gate_net(branch), "s": source, "b": "VSS"},
+                         {"w": sizes.main.total_w, "l": sizes.main.l, "nf": sizes.main.fingers}))
+    result.append(Device(f"CO{branch}", "nfet",
+                         {"d": output_net(branch), "g": on_gate, "s": drain, "b": "VSS"},
+                         {"w": sizes.cascode.total_w, "l": sizes.cascode.l, "nf": sizes.cascode.fingers}))
+    result.append(Device(f"CD{branch}", "nfet",
+                         {"d": "DUMP", "g": off_gate, "s": drain, "b": "VSS"},
+                         {"w": sizes.cascode.total_w, "l": sizes.cascode.l, "nf": sizes.cascode.fingers}))
     return result
+
+
+def devices(sizes):
+    """Devices of units 0 to 7, then of the reference branch."""
+    return [device for branch in branches() for device in branch_devices(sizes, branch)]

@@ -104,7 +104,9 @@ def add_bench_arguments(parser, marker, netlist):
 
 # STIMULUS
 def header(title, models, netlist, temp, options=()):
-    return [f"* {title}", *models, f".include {netlist}", ".option num_threads=1", *options, f".temp {temp:g}"]
+    """Title, models, the netlist unless it is None, and the options of every run"""
+    include = [] if netlist is None else [f".include {netlist}"]
+    return [f"* {title}", *models, *include, ".option num_threads=1", *options, f".temp {temp:g}"]
 
 
 def bias(vdd, vc, iref_ua, out=OUT_LEVEL, dump=DUMP_LEVEL):
