@@ -267,6 +267,7 @@ class Outcome:
     counts: dict = field(default_factory=dict)
     best: dict = None       # closest miss when nothing meets the specification
     seconds: float = 0.0
+    tried: list = field(default_factory=list)   # candidates held to compliance, in order
 
 
 def area_of(candidate, spec):
@@ -323,8 +324,10 @@ def search(context):
                                   item[1].cascode))
 
     vcs = np.array(VC_GRID)
+    tried = []
     for area_um2, trial, spread, area in placed:
         counts["compliance"] += 1
+        tried.append(trial)
         change, gain = compliance_grid(context, trial, vcs)
         window = vc_window(change, gain, vcs, change_target, gain_target)
         if window is None:
@@ -350,6 +353,7 @@ def search(context):
         outcome = Outcome(chosen, points, window, area, sigma, (vt_part, r_part), limits)
         break
     outcome.counts = counts
+    outcome.tried = tried
     outcome.best = closest
     outcome.seconds = time.monotonic() - started
     return outcome
