@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 
 from . import compliance, core, kit, mismatch, steps
@@ -16,6 +17,17 @@ def _schematic(args):
 def _layout(args):
     from .layout import build
     build.build(args.sizes, args.out)
+
+
+def _area(args):
+    from . import sizes
+    from .layout import estimate
+    print(json.dumps(estimate.estimate(sizes.load(args.sizes)), indent=2))
+
+
+def _area_sweep(args):
+    from .layout import sweep
+    return sweep.main(args)
 
 
 def _cuts(args):
@@ -107,6 +119,19 @@ def main(argv=None):
     command.add_argument("--sizes", default=DEFAULT_SIZES)
     command.add_argument("--out", default="build/gds/dac_core.gds")
     command.set_defaults(handler=_layout)
+
+    command = commands.add_parser("area", help="box and area of dac_core that layout would build, without Magic")
+    command.add_argument("--sizes", default=DEFAULT_SIZES)
+    command.set_defaults(handler=_area)
+
+    command = commands.add_parser("area-sweep", help="build dac_core over a spread of sizes and hold the area "
+                                  "estimate against every build and refusal")
+    command.add_argument("--sizes", default=DEFAULT_SIZES, help="the point that the single steps start from")
+    command.add_argument("--random", type=compliance.positive, default=None, help="random points of the spread "
+                         "(default 150)")
+    command.add_argument("--work", default="build/area-sweep")
+    command.add_argument("--out", default="build/area-sweep/sweep.json")
+    command.set_defaults(handler=_area_sweep)
 
     command = commands.add_parser("cuts", help="count the cuts at each level of every current path in a dac_core GDS")
     command.add_argument("--gds", default="build/gds/dac_core.gds")

@@ -804,11 +804,27 @@ def _tap_strip(canvas, rules, x1, x2, y):
     _contact_row(canvas, rules, x1 + rules.ring_width, x2 - rules.ring_width, y, horizontal=True)
 
 
-def _contact_row(canvas, rules, start, stop, centre, horizontal):
-    """licon and mcon at the contact pitch, centred on the run"""
+def contact_count(rules, start, stop):
     count = math.floor((stop - start - rules.contact_pitch) / rules.contact_pitch) + 1
     if count < 1:
         raise ToolError(f"a contact row of {stop - start:.3f} um holds no contact")
+    return count
+
+
+def check_contact_rows(plan):
+    """The contact rows that draw_ring_and_taps will draw, each of which must hold a contact"""
+    rules = plan.rules
+    x1, y1, x2, y2 = plan.ring
+    w = rules.ring_width
+    spans = [(x1, x2), (x1, x2), (y1 + w, y2 - w), (y1 + w, y2 - w)]
+    spans += [(x1 + w, x2 - w)] * len(plan.taps)
+    for start, stop in spans:
+        contact_count(rules, start, stop)
+
+
+def _contact_row(canvas, rules, start, stop, centre, horizontal):
+    """licon and mcon at the contact pitch, centred on the run"""
+    count = contact_count(rules, start, stop)
     first = (start + stop) / 2 - (count - 1) * rules.contact_pitch / 2
     for i in range(count):
         along = first + i * rules.contact_pitch

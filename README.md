@@ -45,8 +45,13 @@ the locked specification from the shared folder. Three runs measure dac_core on 
 `.venv/bin/orgel-sizer cuts` counts the via cuts at every level of every current path of the built GDS and fails
 where a level holds fewer than two. `.venv/bin/orgel-sizer coverage` prints the share of each branch's main
 channel under met1, met2 and met3 and fails where the most and least covered branch of one level lie more than
-1 % of channel area apart. CI runs `.ci/run`, which calls `make test`, prints `signoff/pending`
-whole and then runs `signoff run signoff/ambient_dac.toml`.
+1 % of channel area apart. `.venv/bin/orgel-sizer area` prints the box and area that `layout` would build,
+from modelled device cells and the layout writer's own floorplan, in about 2 ms and without Magic, and refuses the
+sizes that `layout` refuses. `.venv/bin/orgel-sizer area-sweep` builds dac_core over a spread of sizes and fails
+where the estimate differs from a build or a refusal (doc/area_estimate.rst).
+
+CI runs `.ci/run`, which calls `make test`, prints `signoff/pending` whole and then runs
+`signoff run signoff/ambient_dac.toml`.
 
 ## Sign-off
 
@@ -77,6 +82,6 @@ The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`). Simulations load
 | src/orgel_sizer/ | the tool: characterisation and fits, table reader, sizes reader, schematic writer, layout writer, checks |
 | design/ambient_dac/ | sizes.toml and the generated xschem schematic |
 | signoff/ | ambient_dac.toml, the locked ambient_dac.limits.toml, pending |
-| doc/ | design notes, the design review table, and the generated plots in doc/figures |
+| doc/ | design notes (the area estimate among them), the design review table, and the generated plots in doc/figures |
 | tests/ | pytest; tests/cases/ holds inputs we write |
 | build/ | everything generated, never committed |
