@@ -292,14 +292,14 @@ def search(context):
     survivors = []
     closest = None
     counts = {"screened": 0, "noise": 0, "spread": 0, "area": 0, "compliance": 0}
+    spread_limit = min(sigma_limits(spec, 0.0).values())
     for main_l in MAIN_LENGTHS:
         noise_pa, spread = screen(context, main_l, MAIN_WIDTHS, resistors)
         for i, width in enumerate(MAIN_WIDTHS):
             for j, (segments, segment_l) in enumerate(resistors):
                 counts["screened"] += 1
                 candidate = Candidate(main_l, width, segments, segment_l)
-                limit = min(sigma_limits(spec, 0.0).values())
-                ratios = {"noise": noise_pa[i, j] / noise_target, "spread": spread[i, j] / limit}
+                ratios = {"noise": noise_pa[i, j] / noise_target, "spread": spread[i, j] / spread_limit}
                 closest = _closer(closest, candidate, ratios)
                 if ratios["noise"] > 1.0:
                     continue
@@ -307,51 +307,55 @@ def search(context):
                 if ratios["spread"] > 1.0:
                     continue
                 counts["spread"] += 1
-                survivors.append((candidate, float(spread[i, j])))
+                survivors.append(candidate)
 
-    # Area, then compliance in order of area
+    # Area with the smallest cascode sets the order; each cascode is then placed and held to compliance in turn
     placed = []
-    for candidate, spread in survivors:
-        for cascode in CASCODES:
-            trial = replace(candidate, cascode=cascode, vc=1.0)
-            area = area_of(trial, spec)
-            if area is not None and area["area_um2"] <= area_target:
-                placed.append((area["area_um2"], trial, spread, area))
-            elif area is not None:
-                closest = _closer(closest, trial, {"area": area["area_um2"] / area_target})
+    for candidate in survivors:
+        area = area_of(replace(candidate, cascode=CASCODES[0], vc=1.0), spec)
+        if area is None:
+            continue
+        if area["area_um2"] <= area_target:
+            placed.append((area["area_um2"], candidate))
+        else:
+            closest = _closer(closest, candidate, {"area": area["area_um2"] / area_target})
     counts["area"] = len(placed)
-    placed.sort(key=lambda item: (item[0], item[1].main_l, item[1].main_w, item[1].segments, item[1].segment_l,
-                                  item[1].cascode))
+    placed.sort(key=lambda item: (item[0], item[1].main_l, item[1].main_w, item[1].segments, item[1].segment_l))
 
     vcs = np.array(VC_GRID)
     tried = []
-    for area_um2, trial, spread, area in placed:
-        counts["compliance"] += 1
-        tried.append(trial)
-        change, gain = compliance_grid(context, trial, vcs)
-        window = vc_window(change, gain, vcs, change_target, gain_target)
-        if window is None:
-            finite = np.where(np.isfinite(change), change, np.inf).max(axis=0)
-            closest = _closer(closest, trial, {"compliance": float(finite.min()) / change_target,
-                                               "area": area_um2 / area_target})
-            continue
-        vc = round(round(0.5 * (window[0] + window[1]) / VC_STEP) * VC_STEP, 4)
-        chosen = replace(trial, vc=vc)
-        points = evaluate(context, chosen)
-        tt = next(p for p in points if p.corner.name == "tt" and p.temp == spec.mismatch_temp)
-        limits = sigma_limits(spec, tt.gain_pct)
-        total_w = chosen.main_w * MAIN_FINGERS
-        sigma, vt_part, r_part = unit_spread_at(context, chosen, tt)
-        noisiest = worst(points, lambda p: p.noise_pa)
-        steepest = worst(points, lambda p: p.change_pct)
-        if (noisiest.noise_pa > noise_target or steepest.change_pct > change_target
-                or sigma > min(limits.values())):
-            closest = _closer(closest, chosen, {"noise": noisiest.noise_pa / noise_target,
-                                                "compliance": steepest.change_pct / change_target,
-                                                "spread": sigma / min(limits.values())})
-            continue
-        outcome = Outcome(chosen, points, window, area, sigma, (vt_part, r_part), limits)
-        break
+    for _, candidate in placed:
+        for cascode in CASCODES:
+            trial = replace(candidate, cascode=cascode, vc=1.0)
+            area = area_of(trial, spec)
+            if area is None or area["area_um2"] > area_target:
+                continue
+            counts["compliance"] += 1
+            tried.append(trial)
+            change, gain = compliance_grid(context, trial, vcs)
+            window = vc_window(change, gain, vcs, change_target, gain_target)
+            if window is None:
+                finite = np.where(np.isfinite(change), change, np.inf).max(axis=0)
+                closest = _closer(closest, trial, {"compliance": float(finite.min()) / change_target,
+                                                   "area": area["area_um2"] / area_target})
+                continue
+            vc = round(round(0.5 * (window[0] + window[1]) / VC_STEP) * VC_STEP, 4)
+            chosen = replace(trial, vc=vc)
+            points = evaluate(context, chosen)
+            tt = next(p for p in points if p.corner.name == "tt" and p.temp == spec.mismatch_temp)
+            limits = sigma_limits(spec, tt.gain_pct)
+            sigma, vt_part, r_part = unit_spread_at(context, chosen, tt)
+            noisiest = worst(points, lambda p: p.noise_pa)
+            steepest = worst(points, lambda p: p.change_pct)
+            ratios = {"noise": noisiest.noise_pa / noise_target, "compliance": steepest.change_pct / change_target,
+                      "spread": sigma / min(limits.values()), "area": area["area_um2"] / area_target}
+            if not all(math.isfinite(ratio) and ratio <= 1.0 for ratio in ratios.values()):
+                closest = _closer(closest, chosen, ratios)
+                continue
+            outcome = Outcome(chosen, points, window, area, sigma, (vt_part, r_part), limits)
+            break
+        if outcome.chosen is not None:
+            break
     outcome.counts = counts
     outcome.tried = tried
     outcome.best = closest
