@@ -48,7 +48,7 @@ $(FIGURES) &: $(CHAR)/tt.npz src/orgel_sizer/plots.py src/orgel_sizer/table.py
 $(CHAR)/noise.json: $(TABLES) src/orgel_sizer/noise.py src/orgel_sizer/table.py $(CHAR_SOURCES)
 	$(SIZER) noise --tables $(CHAR) --out $@
 
-$(CHAR)/match.json: src/orgel_sizer/match.py src/orgel_sizer/mismatch.py $(CHAR_SOURCES)
+$(CHAR)/match.json: src/orgel_sizer/match.py src/orgel_sizer/pelgrom.py src/orgel_sizer/mismatch.py $(CHAR_SOURCES)
 	$(SIZER) match --out $@
 
 char: $(TABLES) $(CHAR)/match.json $(CHAR)/noise.json $(FIGURES)

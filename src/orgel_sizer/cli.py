@@ -146,7 +146,8 @@ def main(argv=None):
     command.add_argument("--out", default="build/char/match.json")
     command.add_argument("--run", default="build/char/run/match")
     command.add_argument("--seed", type=compliance.positive, default=1, help="ngspice seed")
-    command.add_argument("--pairs", type=compliance.positive, default=100, help="pairs of each geometry, at least 2")
+    command.add_argument("--pairs", type=compliance.positive, default=None,
+                         help="pairs of each geometry, at least 2 (default 200)")
     command.set_defaults(handler=_match)
 
     command = commands.add_parser("char-benchmark",

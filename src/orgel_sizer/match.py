@@ -9,13 +9,16 @@ import time
 
 import numpy as np
 
-from . import characterise, kit, mismatch, rawfile, spice, tools
+from . import characterise, kit, mismatch, pelgrom, rawfile, spice, tools
 
-FORMAT = 1
+FORMAT = 2
 SECTION = kit.MISMATCH_SECTION
 TEMP = 27
-MOS_SIDES = (1.0, 2.0, 4.0, 8.0, 16.0)                             # um, W = L
-RESISTOR_SIZES = ((0.35, 2.86), (0.69, 5.8), (1.41, 11.35), (2.85, 22.46), (5.73, 44.68))  # um, W and L
+PAIRS = 200
+MOS_SIZES = ((1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (8.0, 8.0), (16.0, 16.0),   # um, W and L: the squares, then
+             (16.0, 1.0), (1.0, 16.0), (4.0, 1.0), (1.0, 4.0))                # 16 and 4 um2 drawn wide and long
+RESISTOR_SIZES = ((0.35, 2.86), (0.69, 5.8), (1.41, 11.35), (2.85, 22.46), (5.73, 44.68),  # um, W and L
+                  (0.35, 45.72))
 VDS = 0.9
 RESISTOR_VOLTAGE = 1.0
 SWEEP = (0.5, 1.02, 0.002)                                          # start, stop, step of VG in V
@@ -23,12 +26,13 @@ PFET_OFFSET = 0.45                                                  # V, pfet ga
 LEVELS = (5.0, 15.0)                                                # gm/ID in 1/V: strong, moderate inversion
 QUANTITIES = {"nfet": ("vt", "beta"), "pfet": ("vt", "beta"), "res_high_po": ("r",)}
 SIGMA_UNITS = {"vt": "mV", "beta": "%", "r": "%"}
-CONVENTION = ("sigma is the standard deviation of one device, sigma = A / sqrt(W L) with W and L in um, so the "
-              "difference of a pair spreads sqrt(2) times as much; VT in mV, beta and R relative in %, A in mV um "
-              "or % um")
+CONVENTION = ("sigma is the standard deviation of one device, sigma = a / sqrt(W L) * (1 + b_l / L) * (1 + b_w / W) "
+              "with W, L, b_l and b_w in um, so the difference of a pair spreads sqrt(2) times as much; VT in mV, "
+              "beta and R relative in %, a in mV um or % um; plain is the fit with b_l = b_w = 0")
 
 DECK, LOG = "match.spice", "match.log"
 SWEEP_RAW, RESISTOR_RAW = "sweep.raw", "resistors.raw"
+LETTERS = {"nfet": "N", "pfet": "P", "res_high_po": "R"}
 
 
 @dataclass(frozen=True)
@@ -45,9 +49,11 @@ class Geometry:
 
 @dataclass(frozen=True)
 class Coefficient:
-    value: float        # mV um or % um
-    residual: float     # greatest |sigma / (A / sqrt(W L)) - 1| over the geometries
-    worst: int          # index of the geometry with that residual
+    model: pelgrom.Model
+    residual: float         # greatest |sigma_model / sigma - 1| over the geometries
+    worst: int              # index of the geometry with that residual
+    plain: float            # a of the fit with b_l = b_w = 0
+    plain_residual: float
 
 
 @dataclass(frozen=True)
@@ -69,9 +75,7 @@ class Result:
 
 # ARITHMETIC
 def geometries(device):
-    if device == "res_high_po":
-        return RESISTOR_SIZES
-    return tuple((side, side) for side in MOS_SIDES)
+    return RESISTOR_SIZES if device == "res_high_po" else MOS_SIZES
 
 
 def separate(shifts, levels=LEVELS):
@@ -122,21 +126,37 @@ def device_sigma(differences):
     return mismatch.sigma(list(differences)) / math.sqrt(2.0)
 
 
-def fit(areas, sigmas):
-    """Coefficient A of sigma = A / sqrt(area), the slope held at -1/2 in log space"""
-    if len(areas) != len(sigmas) or not areas:
-        raise tools.ToolError(f"a fit needs one sigma an area, not {len(sigmas)} for {len(areas)}")
-    if min(sigmas) <= 0 or min(areas) <= 0:
-        raise tools.ToolError("a fit needs positive sigmas and areas")
-    value = math.exp(sum(math.log(sigma) + 0.5 * math.log(area) for area, sigma in zip(areas, sigmas)) / len(areas))
-    deviations = [abs(sigma * math.sqrt(area) / value - 1.0) for area, sigma in zip(areas, sigmas)]
-    worst = max(range(len(deviations)), key=lambda index: (deviations[index], -index))
-    return Coefficient(value, deviations[worst], worst)
+def coefficient(shapes):
+    """Model and plain fit over shapes of (w, l, sigma)"""
+    full, plain = pelgrom.fit(shapes), pelgrom.fit(shapes, plain=True)
+    return Coefficient(full.model, full.residual, full.worst, plain.model.a, plain.residual)
+
+
+def check_shapes(shapes):
+    """Shapes of (device, w, l) with w and l as floats; an unknown device, a size that is not a positive number or a
+    repeated shape fails"""
+    checked = []
+    for shape in shapes:
+        try:
+            device, w, l = shape
+            w, l = float(w), float(l)
+        except (TypeError, ValueError):
+            raise tools.ToolError(f"a shape is (device, w, l), not {shape!r}") from None
+        if not isinstance(device, str) or device not in QUANTITIES:
+            raise tools.ToolError(f"shape {shape!r}: the device is one of {', '.join(QUANTITIES)}")
+        if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
+            raise tools.ToolError(f"shape {shape!r}: W and L must be positive numbers of um")
+        if (device, w, l) in checked:
+            raise tools.ToolError(f"shape {shape!r} is given twice")
+        checked.append((device, w, l))
+    if not checked:
+        raise tools.ToolError("no shapes to run")
+    return tuple(checked)
 
 
 # DECK
-def instance(device, geometry, pair, side):
-    return f"X{device[0].upper()}{geometry}_{pair}_{side}"
+def instance(device, shape, pair, side):
+    return f"X{LETTERS[device]}{shape}_{pair}_{side}"
 
 
 def current_vector(device, name):
@@ -145,8 +165,8 @@ def current_vector(device, name):
     return f"@{kit.device_path(name, device)}[id]"
 
 
-def deck(section, seed, pairs):
-    lines = [f"* match: {pairs} pairs of each geometry at {section}, {TEMP} C, seed {seed}",
+def deck(shapes, section, seed, pairs):
+    lines = [f"* match: {pairs} pairs of each shape at {section}, {TEMP} C, seed {seed}",
              kit.model_card(section),
              ".option num_threads=1",
              f".option seed={seed}",
@@ -163,41 +183,34 @@ def deck(section, seed, pairs):
              "EGP gp po g 0 -1",
              "EDP dp 0 d 0 -1"]
     nodes = {"nfet": "d g 0 0", "pfet": "dp gp 0 0", "res_high_po": "r 0 0"}
-    saves = {device: [] for device in QUANTITIES}
-    for device in QUANTITIES:
-        lines += ["", f"* {device.upper()} PAIRS"]
-        for g, (w, l) in enumerate(geometries(device)):
-            names = [instance(device, g, pair, side) for pair in range(pairs) for side in (0, 1)]
-            lines += [f"{name} {nodes[device]} {kit.MODEL[device]} w={w:g} l={l:g}" for name in names]
-            saves[device].append("save " + " ".join(current_vector(device, name) for name in names))
-    lines += ["",
-              ".control",
-              "set filetype=binary",
-              *saves["res_high_po"],
-              "op",
-              f"write {RESISTOR_RAW}",
-              "destroy all",
-              # Clears the resistor saves as well, so the sweep keeps only the drain currents.
-              "delete all",
-              *saves["nfet"],
-              *saves["pfet"],
-              "dc VG {:g} {:g} {:g}".format(*SWEEP),
-              f"write {SWEEP_RAW}",
-              ".endc",
-              ".end"]
+    resistor_saves, mos_saves = [], []
+    for index, (device, w, l) in enumerate(shapes):
+        names = [instance(device, index, pair, side) for pair in range(pairs) for side in (0, 1)]
+        lines += ["", f"* {device.upper()} {w:g} X {l:g}"]
+        lines += [f"{name} {nodes[device]} {kit.MODEL[device]} w={w:g} l={l:g}" for name in names]
+        saves = resistor_saves if device == "res_high_po" else mos_saves
+        saves.append("save " + " ".join(current_vector(device, name) for name in names))
+
+    lines += ["", ".control", "set filetype=binary"]
+    if resistor_saves:
+        # Delete all clears the resistor saves as well, so the sweep keeps only the drain currents
+        lines += [*resistor_saves, "op", f"write {RESISTOR_RAW}", "destroy all", "delete all"]
+    if mos_saves:
+        lines += [*mos_saves, "dc VG {:g} {:g} {:g}".format(*SWEEP), f"write {SWEEP_RAW}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(run_folder, section, seed, pairs):
+def simulate(run_folder, text):
     run_folder = Path(run_folder)
     run_folder.mkdir(parents=True, exist_ok=True)
     for stale in (SWEEP_RAW, RESISTOR_RAW):
         (run_folder / stale).unlink(missing_ok=True)
-    (run_folder / DECK).write_text(deck(section, seed, pairs))
+    (run_folder / DECK).write_text(text)
 
-    # Read the kit in ngspice's hs mode, which takes seconds over two thousand kit MOS instances where the default
-    # mode takes well over a minute. Nominal currents agree to 1e-6 between the modes, but the samples are drawn
-    # in another order. No wall-clock limit: the sweep is bounded by its point count.
+    # Read the kit in ngspice's hs mode, which takes seconds over thousands of kit MOS instances where the default
+    # mode takes minutes. Nominal currents agree to 1e-6 between the modes, but the samples are drawn in another
+    # order. No wall-clock limit: the sweep is bounded by its point count.
     output = tools.run(["ngspice", "-D", "ngbehavior=hs", "-b", DECK], run_folder, LOG, timeout=None)
     failure = spice.failure_line(output)
     if failure:
@@ -213,13 +226,13 @@ def read_vectors(path, points):
     return vectors
 
 
-def currents(vectors, path, device, geometry, pairs):
-    """Drain or resistor currents of one geometry as magnitudes, shaped (pair, side, point)"""
+def currents(vectors, path, device, shape, pairs):
+    """Drain or resistor currents of one shape as magnitudes, shaped (pair, side, point)"""
     result = []
     for pair in range(pairs):
         sides = []
         for side in (0, 1):
-            key = current_vector(device, instance(device, geometry, pair, side))
+            key = current_vector(device, instance(device, shape, pair, side))
             if key not in vectors:
                 raise tools.ToolError(f"{path}: no vector {key}")
             values = np.abs(vectors[key])
@@ -230,43 +243,60 @@ def currents(vectors, path, device, geometry, pairs):
     return np.array(result)
 
 
-def extract(run_folder, pairs):
-    """Sigma of each quantity of each device and geometry, from the raw files of one run"""
+def extract(run_folder, shapes, pairs):
+    """Sigma of each quantity of each shape, from the raw files of one run"""
     run_folder = Path(run_folder)
     vgs = characterise.grid(*SWEEP)
-    sweep = read_vectors(run_folder / SWEEP_RAW, vgs.size)
-    if "v-sweep" not in sweep or not np.allclose(sweep["v-sweep"], vgs, atol=1e-9):
-        raise tools.ToolError(f"{run_folder / SWEEP_RAW}: the sweep is not VG from {vgs[0]:g} V to {vgs[-1]:g} V")
-    resistors = read_vectors(run_folder / RESISTOR_RAW, 1)
+    devices = {device for device, _, _ in shapes}
+    sweep = resistors = None
+    if devices - {"res_high_po"}:
+        sweep = read_vectors(run_folder / SWEEP_RAW, vgs.size)
+        if "v-sweep" not in sweep or not np.allclose(sweep["v-sweep"], vgs, atol=1e-9):
+            raise tools.ToolError(f"{run_folder / SWEEP_RAW}: the sweep is not VG from {vgs[0]:g} V to {vgs[-1]:g} V")
+    if "res_high_po" in devices:
+        resistors = read_vectors(run_folder / RESISTOR_RAW, 1)
 
     sigmas = {}
-    for device in QUANTITIES:
-        vectors, path = (resistors, RESISTOR_RAW) if device == "res_high_po" else (sweep, SWEEP_RAW)
-        for g in range(len(geometries(device))):
-            values = currents(vectors, run_folder / path, device, g, pairs)
-            if device == "res_high_po":
-                resistance = RESISTOR_VOLTAGE / values[:, :, 0]
-                differences = {"r": 100.0 * relative_difference(resistance[:, 0], resistance[:, 1])}
-            else:
-                shifts = [_pair_shift(vgs, values[pair], device, g, pair) for pair in range(pairs)]
-                differences = {"vt": [1e3 * vt for vt, _ in shifts], "beta": [100.0 * beta for _, beta in shifts]}
-            sigmas[device, g] = {quantity: device_sigma(spread) for quantity, spread in differences.items()}
+    for index, (device, w, l) in enumerate(shapes):
+        if device == "res_high_po":
+            values = currents(resistors, run_folder / RESISTOR_RAW, device, index, pairs)
+            resistance = RESISTOR_VOLTAGE / values[:, :, 0]
+            differences = {"r": 100.0 * relative_difference(resistance[:, 0], resistance[:, 1])}
+        else:
+            values = currents(sweep, run_folder / SWEEP_RAW, device, index, pairs)
+            shifts = [_pair_shift(vgs, values[pair], (device, w, l), pair) for pair in range(pairs)]
+            differences = {"vt": [1e3 * vt for vt, _ in shifts], "beta": [100.0 * beta for _, beta in shifts]}
+        sigmas[device, w, l] = {quantity: device_sigma(spread) for quantity, spread in differences.items()}
     return sigmas
 
 
-def _pair_shift(vgs, pair_currents, device, geometry, pair):
+def _pair_shift(vgs, pair_currents, shape, pair):
     try:
         return pair_shift(vgs, pair_currents[0], pair_currents[1])
     except tools.ToolError as error:
-        w, l = geometries(device)[geometry]
+        device, w, l = shape
         raise tools.ToolError(f"{device} {w:g} x {l:g} um, pair {pair}: {error}") from None
+
+
+def pair_sigmas(run_folder, shapes, pairs, seed, section=SECTION):
+    """Sigma of one device for every quantity of every shape of (device, w, l), from pairs of each shape in one
+    ngspice run, as {(device, w, l): {quantity: sigma}} in SIGMA_UNITS"""
+    shapes = check_shapes(shapes)
+    spice.check_draws(pairs, "pairs", seed)
+    kit.check_section(section)
+    simulate(run_folder, deck(shapes, section, seed, pairs))
+    return extract(run_folder, shapes, pairs)
+
+
+def shapes_of_match():
+    return [(device, w, l) for device in QUANTITIES for w, l in geometries(device)]
 
 
 def summarise(sigmas, section, seed, pairs):
     devices = {}
     for device, quantities in QUANTITIES.items():
-        shapes = [Geometry(w, l, pairs, sigmas[device, g]) for g, (w, l) in enumerate(geometries(device))]
-        coefficients = {quantity: fit([shape.area for shape in shapes], [shape.sigma[quantity] for shape in shapes])
+        shapes = [Geometry(w, l, pairs, sigmas[device, w, l]) for w, l in geometries(device)]
+        coefficients = {quantity: coefficient([(shape.w, shape.l, shape.sigma[quantity]) for shape in shapes])
                         for quantity in quantities}
         devices[device] = Device(kit.MODEL[device], tuple(shapes), coefficients)
     return Result(section, seed, pairs, str(spice.models_library()), kit.digest(section), devices)
@@ -281,10 +311,13 @@ def as_json(result):
             "model": found.model,
             "geometries": [{"w": shape.w, "l": shape.l, "area": shape.area, "pairs": shape.pairs,
                             "sigma": shape.sigma} for shape in shapes],
-            "coefficients": {quantity: {"value": coefficient.value,
+            "coefficients": {quantity: {"a": coefficient.model.a,
+                                        "b_l": coefficient.model.b_l,
+                                        "b_w": coefficient.model.b_w,
                                         "unit": f"{SIGMA_UNITS[quantity]} um",
                                         "residual": coefficient.residual,
-                                        "worst": {"w": shapes[coefficient.worst].w, "l": shapes[coefficient.worst].l}}
+                                        "worst": {"w": shapes[coefficient.worst].w, "l": shapes[coefficient.worst].l},
+                                        "plain": {"a": coefficient.plain, "residual": coefficient.plain_residual}}
                              for quantity, coefficient in found.coefficients.items()}}
     return {"format": FORMAT, "section": result.section, "seed": result.seed, "pairs": result.pairs,
             "kit": result.kit, "digest": result.digest, "convention": CONVENTION, "temp": TEMP,
@@ -314,17 +347,30 @@ def load(path):
             raise tools.ToolError(f"{path}: {device} has {len(shapes)} geometries, not {len(geometries(device))}")
         coefficients = {}
         for quantity in quantities:
-            coefficient = field(field(entry, "coefficients", dict), quantity, dict)
-            worst = field(coefficient, "worst", dict)
-            where = [index for index, shape in enumerate(shapes)
-                     if (shape.w, shape.l) == (field(worst, "w", float), field(worst, "l", float))]
-            if not where:
-                raise tools.ToolError(f"{path}: the worst geometry of {device} {quantity} is not one of its geometries")
-            coefficients[quantity] = Coefficient(field(coefficient, "value", float),
-                                                 field(coefficient, "residual", float), where[0])
+            coefficients[quantity] = _coefficient(path, field(field(entry, "coefficients", dict), quantity, dict),
+                                                  shapes, f"{device} {quantity}")
         devices[device] = Device(field(entry, "model", str), tuple(shapes), coefficients)
     return Result(field(data, "section", str), field(data, "seed", int), field(data, "pairs", int),
                   field(data, "kit", str), field(data, "digest", str), devices)
+
+
+def _coefficient(path, entry, shapes, name):
+    field = functools.partial(_field, path)
+    worst = field(entry, "worst", dict)
+    where = [index for index, shape in enumerate(shapes)
+             if (shape.w, shape.l) == (field(worst, "w", float), field(worst, "l", float))]
+    if not where:
+        raise tools.ToolError(f"{path}: the worst geometry of {name} is not one of its geometries")
+    plain = field(entry, "plain", dict)
+    residual, plain_a, plain_residual = (field(entry, "residual", float), field(plain, "a", float),
+                                         field(plain, "residual", float))
+    if min(residual, plain_residual) < 0 or plain_a <= 0:
+        raise tools.ToolError(f"{path}: {name} has a negative residual or a plain a that is not positive")
+    try:
+        model = pelgrom.Model(field(entry, "a", float), field(entry, "b_l", float), field(entry, "b_w", float))
+    except tools.ToolError as error:
+        raise tools.ToolError(f"{path}: {name}: {error}") from None
+    return Coefficient(model, residual, where[0], plain_a, plain_residual)
 
 
 def _field(path, mapping, key, kind):
@@ -346,14 +392,12 @@ def match(out, run_folder, seed, pairs, section=SECTION):
     """Run the pairs, fit the coefficients and write out; a failure leaves no file at out"""
     out = Path(out)
     out.unlink(missing_ok=True)
-    spice.check_draws(pairs, "pairs", seed)
-    kit.check_section(section)
 
     start = time.monotonic()
-    simulate(run_folder, section, seed, pairs)
+    sigmas = pair_sigmas(run_folder, shapes_of_match(), pairs, seed, section)
     seconds = time.monotonic() - start
 
-    result = summarise(extract(run_folder, pairs), section, seed, pairs)
+    result = summarise(sigmas, section, seed, pairs)
     write(out, result)
     return result, seconds
 
@@ -370,14 +414,17 @@ def report(result):
     lines.append("")
     for device, found in result.devices.items():
         for quantity, coefficient in found.coefficients.items():
-            worst = found.geometries[coefficient.worst]
-            lines.append(f"{device:<12} A_{quantity} = {coefficient.value:.4g} {SIGMA_UNITS[quantity]} um, "
-                         f"residual {100.0 * coefficient.residual:.1f} % at {worst.w:g} x {worst.l:g} um")
+            worst, model = found.geometries[coefficient.worst], coefficient.model
+            lines.append(f"{device:<12} {quantity:<4} a = {model.a:.4g} {SIGMA_UNITS[quantity]} um, "
+                         f"b_l = {model.b_l:.3g} um, b_w = {model.b_w:.3g} um, "
+                         f"residual {100.0 * coefficient.residual:.1f} % at {worst.w:g} x {worst.l:g} um; "
+                         f"plain a = {coefficient.plain:.4g}, residual {100.0 * coefficient.plain_residual:.1f} %")
     return "\n".join(lines)
 
 
 def main(args):
-    result, seconds = match(args.out, args.run, args.seed, args.pairs)
+    pairs = PAIRS if args.pairs is None else args.pairs
+    result, seconds = match(args.out, args.run, args.seed, pairs)
     print(report(result))
-    print(f"\nmatch: written to {args.out} (ngspice {seconds:.1f} s)")
+    print(f"\nmatch: written to {args.out} (ngspice and extraction {seconds:.1f} s)")
     return 0

@@ -24,7 +24,7 @@ and install the package with its test requirements into it.
 | Output | What it holds |
 |---|---|
 | `build/char/CORNER.npz` for tt, ss, ff, sf and fs | gm/ID tables of nfet_01v8 and pfet_01v8 (ID/W, gm/ID, gds/ID, vdsat, Cgg/W) over temperature, L, VSB, VDS and VGS |
-| `build/char/match.json` | Pelgrom coefficients A_VT, A_beta and A_R from a hundred tt_mm pairs of five geometries, with each fit's residual |
+| `build/char/match.json` | Pelgrom models of VT, beta and R mismatch (a with a length and a width term) from 200 tt_mm pairs of each geometry, with each fit's residual |
 | `build/char/noise.json` | gamma and the flicker coefficient and exponent per device, corner and temperature, and res_high_po against 4kT/R |
 | `doc/figures/gm_id_*_tt.png` | the gm/ID plots of doc/characterisation.rst (generated, committed) |
 
