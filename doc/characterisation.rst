@@ -17,8 +17,9 @@ The sizer knows the kit only through its own ngspice runs. `make char` runs thre
        temperature in one deck
      - build/char/CORNER.npz, the gm/ID tables
    * - match
-     - one tt_mm process with a hundred pairs of each of five geometries of nfet_01v8, pfet_01v8 and res_high_po
-     - build/char/match.json, the Pelgrom coefficients with their fit residuals
+     - one tt_mm process with 200 pairs of each of nine geometries of nfet_01v8 and pfet_01v8 and six of
+       res_high_po
+     - build/char/match.json, the Pelgrom models with their fit residuals
    * - noise
      - one process a corner with biased single devices at several L, W and currents, and a lone resistor
      - build/char/noise.json, gamma and the flicker coefficient and exponent
@@ -199,14 +200,13 @@ Mismatch
 Run
 ---
 
-``orgel-sizer match`` builds one deck on the kit's tt_mm section with a hundred pairs of each of five geometries
-of every device, 3,000 instances in all, and ``.option seed=1``. The section draws its mismatch inside every
-subcircuit instance, so each pair is an independent sample. ngspice reads the deck in its ``hs`` mode, because in
-its default mode reading the 2,000 kit MOS instances grows with their square and the whole deck took over a
-minute. The draws then come in
-another order than in the default mode, so one seed gives other samples in the two modes. The run took 22 s
-with a peak of 1.6 GiB (``/usr/bin/time`` around ``orgel-sizer match`` on this machine), because every kit MOS
-instance carries its own model.
+``orgel-sizer match`` builds one deck on the kit's tt_mm section with 200 pairs of each of nine geometries of
+nfet_01v8 and pfet_01v8 and six of res_high_po, 9,600 instances in all, and ``.option seed=1``. The section draws
+its mismatch inside every subcircuit instance, so each pair is an independent sample. ngspice reads the deck in
+its ``hs`` mode, because in its default mode reading the kit MOS instances grows with their square. The draws
+then come in another order than in the default mode, so one seed gives other samples in the two modes. The run
+took 94 s with a peak of 5.6 GiB (``/usr/bin/time`` around ``orgel-sizer match`` on this machine), because every
+kit MOS instance carries its own model, about 0.8 MiB each.
 
 .. list-table::
    :header-rows: 1
@@ -216,124 +216,193 @@ instance carries its own model.
      - Geometries (W x L in um)
      - Measurement
    * - nfet_01v8, pfet_01v8
-     - 1 x 1, 2 x 2, 4 x 4, 8 x 8, 16 x 16
+     - 1 x 1, 2 x 2, 4 x 4, 8 x 8, 16 x 16, and at equal area 16 x 1, 1 x 16, 4 x 1, 1 x 4
      - one DC sweep of the shared gate from 0.50 to 1.02 V in 2 mV steps, drain at 0.9 V (the pfet's gate stands
        0.45 V further out, so one window holds both devices)
    * - res_high_po
-     - 0.35 x 2.86, 0.69 x 5.8, 1.41 x 11.35, 2.85 x 22.46, 5.73 x 44.68
+     - 0.35 x 2.86, 0.69 x 5.8, 1.41 x 11.35, 2.85 x 22.46, 5.73 x 44.68, and 0.35 x 45.72 at the area of the
+       third
      - one operating point with 1 V across each resistor
 
 For every MOS pair the step finds the VGS of each device at two constant currents, those where the pair's mean
 curve has gm/ID = 5 and 15 1/V. The two differences, dVGS = dVT - (dbeta/beta) / (gm/ID), give dVT and
-dbeta/beta of the pair. A resistor pair gives dR/R from its two currents.
+dbeta/beta of the pair. A resistor pair gives dR/R from its two currents. The window holds both levels of every
+geometry above and of 80 x 16 um, the total width of the main device. A short pfet such as 16 x 0.15 um never
+reaches 15 1/V in it, and the step then fails with the geometry named.
+
+``match.pair_sigmas(run_folder, shapes, pairs, seed)`` runs the same deck and extraction for any list of
+(device, W, L) and returns sigma of one device for each quantity, so that later checks measure other shapes
+exactly as this step does.
+
+Model
+-----
+
+sigma is that of one device, in mV for VT and in % for beta and R, with W, L, b_l and b_w in um::
+
+    sigma = a / sqrt(W L) * (1 + b_l / L) * (1 + b_w / W)
+
+A pair differs by sqrt(2) times as much. The terms b_l and b_w (0 or more) carry the extra mismatch of short and
+narrow devices. Squares alone cannot tell the two apart, because both scale with the side, so the step adds
+16 um2 and 4 um2 drawn wide and long. ``orgel_sizer.pelgrom`` fits log(sigma) by least squares over the
+geometries of each quantity, on a grid of b_l and b_w from 0 to 4 um with a in closed form, then on finer grids
+about the best point. The residual is the greatest ``|sigma_model / sigma - 1|`` over the geometries. The square
+root of the area is taken only in ``pelgrom.area_term``, which the fit and every prediction call. match.json
+also holds the plain fit (b_l = b_w = 0, the earlier model) for the record.
+
+Each sigma from n pairs carries a sampling error of about 1/sqrt(2n), 5 % at 200 pairs. Fitting sigmas drawn
+with that error about the kit's own nfet values over the nine geometries gave a residual of 7 % in the median and
+13 to 14 % at the 99th percentile over 300 draws, against 10 % and 22 % with 100 pairs. The residual of the VT
+models is still mostly sampling error, but 300 pairs would need about 8.5 GiB.
 
 Coefficients
 ------------
 
-sigma is that of one device, sigma = A / sqrt(W L) with W and L in um, so a pair differs by sqrt(2) times as
-much. Each coefficient is fitted over the five geometries with the slope held at -1/2 in log space, and its
-residual is the greatest |sigma / (A / sqrt(W L)) - 1| over them. Run: ``make char`` (``orgel-sizer match``,
-seed 1, 100 pairs, 27 C) at commit f4c9533 on this machine; the CI run on a clean clone of that commit wrote a
-byte-identical match.json.
+Run: ``python -m orgel_sizer.cli match --out build/char/match.json --run build/char/run/match`` (the step of
+``make char``, seed 1, 200 pairs, 27 C) at commit 30f6287 on this machine. An earlier run of the same sources
+wrote a byte-identical match.json.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 22 38
+   :widths: 16 12 9 9 16 16 22
 
    * - Coefficient
-     - Fitted
+     - a
+     - b_l
+     - b_w
      - Residual
-     - From the kit's model file
-   * - A_VT, nfet_01v8
-     - 3.631 mV um
-     - 25.2 % at 8 x 8 um
-     - 3.655 mV um (sw_mm_vth0 = 3.356 mV um times the geometry factor on delvto, over the same geometries)
-   * - A_VT, pfet_01v8
-     - 5.834 mV um
-     - 8.6 % at 2 x 2 um
-     - 5.856 mV um (sw_mm_vth0)
-   * - A_beta, nfet_01v8
-     - 0.088 % um
-     - 21.6 % at 16 x 16 um
+     - Plain fit
+     - From the kit's model file, fitted over the same geometries
+   * - VT, nfet_01v8
+     - 3.109 mV um
+     - 0.096 um
+     - 0.272 um
+     - 11.2 % at 4 x 4 um
+     - 3.649 mV um, 23.9 %
+     - 3.171 mV um, 0.091 um, 0.286 um (sw_mm_vth0 = 3.356 mV um times the geometry factor on delvto)
+   * - VT, pfet_01v8
+     - 5.639 mV um
+     - 0.010 um
+     - 0.000 um
+     - 6.2 % at 2 x 2 um
+     - 5.668 mV um, 6.1 %
+     - 5.856 mV um, 0, 0 (sw_mm_vth0)
+   * - beta, nfet_01v8
+     - 0.082 % um
+     - 0
+     - 0
+     - 14.8 % at 4 x 4 um
+     - 0.082 % um, 14.8 %
      - no beta term
-   * - A_beta, pfet_01v8
-     - 0.141 % um
-     - 23.5 % at 1 x 1 um
+   * - beta, pfet_01v8
+     - 0.123 % um
+     - 0
+     - 0
+     - 52.1 % at 1 x 16 um
+     - 0.123 % um, 52.1 %
      - no beta term
-   * - A_R, res_high_po
-     - 2.391 % um
-     - 13.3 % at 5.73 x 44.68 um
-     - 2.060 % um on the body alone; 2.456 % um with the head term, weighted by the nominal head and body
-       resistance at tt
+   * - R, res_high_po
+     - 2.309 % um
+     - 0.404 um
+     - 0
+     - 4.1 % at 0.69 x 5.8 um
+     - 2.415 % um, 7.6 %
+     - 2.244 % um, 0.611 um, 0 (body and head terms, weighted by the nominal body and head resistance at tt)
 
-.. list-table::
+.. list-table:: sigma(VT) of one device in mV
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 20 16 16 16 16 16
 
-   * - Area (um2)
-     - nfet sigma(VT)
-     - nfet sigma(beta)
-     - pfet sigma(VT)
-     - pfet sigma(beta)
-     - res_high_po sigma(R)
-     - nfet kit sigma(VT)
-   * - 1
-     - 4.458 mV
-     - 0.089 %
-     - 6.301 mV
-     - 0.108 %
-     - 2.577 %
-     - 4.524 mV
-   * - 4
-     - 2.156 mV
-     - 0.047 %
-     - 2.665 mV
-     - 0.060 %
-     - 1.269 %
-     - 1.893 mV
-   * - 16
-     - 0.822 mV
-     - 0.021 %
-     - 1.497 mV
-     - 0.042 %
-     - 0.655 %
-     - 0.870 mV
-   * - 64
-     - 0.339 mV
-     - 0.009 %
-     - 0.764 mV
-     - 0.021 %
-     - 0.274 %
-     - 0.418 mV
-   * - 256
-     - 0.230 mV
-     - 0.007 %
-     - 0.344 mV
-     - 0.010 %
-     - 0.130 %
-     - 0.205 mV
+   * - W x L (um)
+     - nfet
+     - nfet model
+     - nfet kit
+     - pfet
+     - pfet model
+   * - 1 x 1
+     - 4.795
+     - 4.333
+     - 4.524
+     - 5.666
+     - 5.701
+   * - 2 x 2
+     - 1.669
+     - 1.850
+     - 1.893
+     - 2.670
+     - 2.835
+   * - 4 x 4
+     - 0.957
+     - 0.850
+     - 0.870
+     - 1.382
+     - 1.414
+   * - 8 x 8
+     - 0.401
+     - 0.407
+     - 0.418
+     - 0.689
+     - 0.706
+   * - 16 x 16
+     - 0.202
+     - 0.199
+     - 0.205
+     - 0.367
+     - 0.353
+   * - 16 x 1
+     - 0.881
+     - 0.866
+     - 0.871
+     - 1.443
+     - 1.425
+   * - 1 x 16
+     - 1.000
+     - 0.994
+     - 1.014
+     - 1.448
+     - 1.411
+   * - 4 x 1
+     - 1.680
+     - 1.819
+     - 1.842
+     - 2.923
+     - 2.849
+   * - 1 x 4
+     - 1.905
+     - 2.024
+     - 2.073
+     - 2.854
+     - 2.828
 
-Each sigma from a hundred pairs carries a sampling error of about 7 %. Seeds 2 and 3 gave 3.583 and 3.519 mV um
-for the nfet, 5.919 and 5.816 mV um for the pfet, and 2.332 and 2.258 % um for the resistor.
+Seeds 2 and 3 gave residuals of 4.7 and 13.9 % for the nfet VT, 4.7 and 4.6 % for the pfet VT and 8.1 and
+9.0 % for R, with a = 3.230 and 3.056 mV um for the nfet, 5.572 and 5.938 mV um for the pfet and 2.297 and
+2.325 % um for the resistor.
 
 What the fits show:
 
-- The kit scales the nfet's VT mismatch by a geometry factor, ``(0.008*8/l+0.992)*(0.035*7/w+0.965)*
-  (0.001*56/(w*l)+0.999)``, which is 1.35 at 1 x 1 um and 0.98 at 16 x 16 um. The plain Pelgrom law cannot
-  follow it, so the nfet's residual is 20 to 30 % (the kit's own sigmas fitted the same way give 23.6 % at
-  1 x 1 um). At seed 1 the 8 x 8 um point came out 19 % below its kit value, 2.7 times its sampling error, and
-  took the worst residual. The pfet has no such factor.
-- The kit draws no beta mismatch. The small A_beta follows dVT pair by pair (correlation -0.9998), because
-  BSIM4's mobility degradation depends on the threshold, so it is not an independent term.
+- The kit scales the nfet's VT mismatch by ``(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)``,
+  which is a length term of 0.065 um and a width term of 0.254 um on 3.21 mV um, with a small area term on top.
+  At 16 um2 the nfet gives 0.881 mV drawn 16 x 1 and 1.000 mV drawn 1 x 16, the model 0.866 and 0.994 mV, and the
+  plain fit 0.912 mV for both. The kit's own sigmas fitted with the model leave 1.7 %, so the nfet's residual is
+  now sampling error. The pfet has no such factor, and its terms come out near 0.
+- The kit draws no beta mismatch. The apparent beta follows dVT pair by pair (correlation -0.9998 in the earlier
+  100-pair run), because BSIM4's mobility degradation depends on the threshold, so its size dependence follows
+  the kit's size bins and not a Pelgrom law. The pfet's grows with W (0.036 % at 16 x 1 um, 0.020 % at 1 x 16 um),
+  which no b_l and b_w of 0 or more can follow. The beta fits are kept for the record only, and no check should
+  hold them to a residual limit.
 - The res_high_po head has its own mismatch term (6.3 % um^0.5 over sqrt(W)) and carries about a fifth of the
-  resistance at W = 0.35 um, so the whole resistor matches worse than its body term alone.
+  resistance at W = 0.35 um, so a short resistor matches worse than its body term alone. The five resistors at
+  about 8 squares cannot place this in length or width. On the kit's own sigmas the fit then put it into b_w and
+  predicted the 0.35 x 20 um segment of dac_core 22 % high. With the 0.35 x 45.72 um resistor the head becomes a
+  length term, the kit's own sigmas fit within 6.7 % and the segment within 5 %.
 
-pytest (tests/test_match.py) compares A_VT of both devices with the value that the kit's model file implies,
-with sw_mm_vth0 read from the file, within 10 %, and A_R with the 2.456 % um that the body and head terms imply
-together, within 10 %. Twice the value fails each comparison. Further cases cover the
-extraction and the fit on synthetic curves (a dropped square root gives a large residual), the residual's pick
-in both orders, and truncated raw files, a missing pair, a deck error, an error line, the seed and pair limits
-and garbled or incomplete files.
+pytest (tests/test_match.py) reads the build/char/match.json that ``make char`` writes. It compares a of the VT
+model of both devices and of the R model with the value that the kit's model file implies over the same
+geometries, within 10 % (twice the value fails), and holds the residual of these three models below 15 %. Further
+cases cover the fit on planted terms (also at and past the 4 um limit), the model against a hand calculation, a
+bare w*l in place of ``area_term`` (which moves both the fitted a and the prediction), the residual's pick in
+both orders and among equal deviations, pairs of 80 x 16 um devices and of a 0.35 x 20 um resistor through
+``pair_sigmas``, the missing crossing of a short pfet, bad shapes, the made-up corner nokit, truncated raw files,
+a missing pair, a deck error, an error line, the seed and pair limits and garbled, incomplete or edited files.
 
 
 Noise
@@ -670,8 +739,9 @@ Model limits seen here
 ======================
 
 - res_xhigh_po has a noiseless body in ngspice (above).
-- The nfet_01v8 VT mismatch grows faster than 1/sqrt(W L) for narrow, short and small devices, so a plain
-  Pelgrom fit over 1 to 256 um2 keeps a residual of 20 to 30 %.
+- The nfet_01v8 VT mismatch grows faster than 1/sqrt(W L) for narrow, short and small devices. The length and
+  width terms follow it, where a plain Pelgrom fit keeps a residual of about 24 %.
+- The apparent beta mismatch of both devices follows the kit's size bins, so it has no Pelgrom law.
 - The short pfet_01v8 has a second gm/ID hump at low VGS, and every pfet from 0.5 um has a shoulder near
   17 1/V. The table search for gm/ID takes the crossing at the highest VGS.
 - The thermal noise of both devices is far from the textbook gamma, and KF moves with bias.
