@@ -52,7 +52,7 @@ $(FIGURES) &: $(CHAR)/tt.npz src/orgel_sizer/plots.py src/orgel_sizer/table.py
 $(CHAR)/noise.json: $(TABLES) src/orgel_sizer/noise.py src/orgel_sizer/table.py $(CHAR_SOURCES)
 	$(SIZER) noise --tables $(CHAR) --out $@
 
-$(CHAR)/match.json: src/orgel_sizer/match.py src/orgel_sizer/mismatch.py src/orgel_sizer/pelgrom.py $(CHAR_SOURCES)
+$(CHAR)/match.json: src/orgel_sizer/match.py src/orgel_sizer/pelgrom.py src/orgel_sizer/mismatch.py $(CHAR_SOURCES)
 	$(SIZER) match --out $@
 
 $(CHAR)/resistors.json: src/orgel_sizer/resistors.py $(LIMITS) $(CHAR_SOURCES)
