@@ -1,5 +1,6 @@
 import math
 from pathlib import Path
+import tomllib
 
 import pytest
 
@@ -185,7 +186,9 @@ def test_core_noise_at_tt(tmp_path):
     noise = simulate.core_noise(netlist, sizes, TT, 27, tmp_path / "twenty")
     finer = simulate.core_noise(netlist, sizes, TT, 27, tmp_path / "forty", 40)
     assert finer.in_rms_pa == pytest.approx(noise.in_rms_pa, rel=1e-4)
-    assert noise.in_rms_pa == pytest.approx(84.5, rel=0.05)           # committed start sizes
+    # the sizer's own figure for these sizes, in the prediction section of sizes.toml
+    predicted = tomllib.loads(SIZES.read_text())["prediction"]["noise_tt_pa"]
+    assert noise.in_rms_pa == pytest.approx(predicted, rel=0.05)
 
     # Eight units at the held gate voltage carry the full scale of the held copy.
     unit = simulate.unit_current(sizes, noise.vgf, TT, 27, tmp_path / "unit")

@@ -505,8 +505,11 @@ def _columns(plan):
     plan.columns = [snap((c - (COLUMNS - 1) / 2) * pitch) for c in range(COLUMNS)]
     for line in plan.lines:
         line.x = snap(plan.slot_x(line.gap, line.slot))
-    plan.dummies = [snap(plan.gap_edge(0) - plan.gap - plan.dummy.x2),
-                    snap(plan.gap_edge(COLUMNS) - plan.dummy.x1)]
+    # The row-end dummies keep the gap between two halves from the outer halves, which is wider than the gap
+    # between slots where a resistor group is wider than its half
+    spacing = pitch - main.width
+    plan.dummies = [snap(plan.columns[0] + main.x1 - spacing - plan.dummy.x2),
+                    snap(plan.columns[-1] + main.x2 + spacing - plan.dummy.x1)]
 
 
 def _cascode_row(plan):
