@@ -17,7 +17,7 @@ TABLES := $(foreach corner,$(CORNERS),$(CHAR)/$(corner).npz)
 CHAR_SOURCES := $(addprefix src/orgel_sizer/,characterise.py kit.py rawfile.py spice.py tools.py)
 
 .PHONY: all venv schematic layout char char-benchmark size verify test signoff core-steps core-compliance core-mismatch \
-	lock clean
+	size-benchmark lock clean
 
 all: build/netlist/dac_core.spice build/gds/dac_core.gds
 
@@ -64,6 +64,9 @@ char: $(CHAR_FILES) $(FIGURES)
 
 char-benchmark: $(VENV)/installed
 	$(SIZER) char-benchmark
+
+size-benchmark: $(CHAR_FILES)
+	$(SIZER) size-benchmark $(SPEC)
 
 # SIZING
 # size rewrites the committed sizes.toml; verify holds its predictions against ngspice on the built views

@@ -102,6 +102,11 @@ def _char_benchmark(args):
           f"peak memory of one process {split['peak_kib'] / batch['peak_kib']:.2f}")
 
 
+def _size_benchmark(args):
+    from . import benchmark
+    print(benchmark.report(benchmark.benchmark(args.spec, args.candidates, args.run, args.jobs, args.char)))
+
+
 def _core_steps(args):
     return steps.main(args)
 
@@ -199,6 +204,16 @@ def main(argv=None):
     command = commands.add_parser("size", help="size the units, cascodes, degeneration and VC from a specification")
     search.add_arguments(command)
     command.set_defaults(handler=search.main)
+
+    command = commands.add_parser("size-benchmark", help="time the search's compliance stage from the tables "
+                                  "against ngspice on the same candidates")
+    command.add_argument("spec", nargs="?", default="specs/ambient_dac.toml")
+    command.add_argument("--candidates", type=compliance.positive, default=3,
+                         help="the first N candidates that the search holds to compliance")
+    command.add_argument("--jobs", type=compliance.positive, default=2, help="ngspice runs at a time")
+    command.add_argument("--run", default="build/size-benchmark", help="run folder for the decks and their logs")
+    command.add_argument("--char", default="build/char", help="folder of the tables, fits and resistor runs")
+    command.set_defaults(handler=_size_benchmark)
 
     command = commands.add_parser("verify", help="hold the sizer's predictions against ngspice on the sized unit "
                                   "and core")

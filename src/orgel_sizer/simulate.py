@@ -55,14 +55,19 @@ def unit_instances(sizes, unit, out):
     ports = {"VSS": "0", "VGF": "vgf", "VC": "vc", "DUMP": "dump", "OUT": out}
     lines = []
     for device in core.branch_devices(sizes, UNIT):
-        nets = " ".join(ports.get(net, f"{net.lower()}_{unit}") for net in device.pins.values())
-        params = device.params
-        if device.kind == "nfet":
-            model = f"{kit.MODEL['nfet']} w={params['w']:.10g} l={params['l']:.10g} nf={params['nf']}"
-        else:
-            model = f"sky130_fd_pr__{sizes.resistor.cell} l={params['l']:.10g}"
-        lines.append(f"X{device.name}_{unit} {nets} {model}")
+        nets = [ports.get(net, f"{net.lower()}_{unit}") for net in device.pins.values()]
+        lines.append(kit_instance(sizes, device, f"{device.name}_{unit}", nets))
     return lines
+
+
+def kit_instance(sizes, device, name, nets):
+    """One device of core as an instance of its kit cell"""
+    params = device.params
+    if device.kind == "nfet":
+        model = f"{kit.MODEL['nfet']} w={params['w']:.10g} l={params['l']:.10g} nf={params['nf']}"
+    else:
+        model = f"sky130_fd_pr__{sizes.resistor.cell} l={params['l']:.10g}"
+    return f"X{name} {' '.join(nets)} {model}"
 
 
 def unit_deck(title, models, sizes, vgf, temp, vdd, units, marker, options=()):

@@ -28,8 +28,10 @@ and install the package with its test requirements into it.
 | `build/char/noise.json` | gamma and the flicker coefficient and exponent per device, corner and temperature, and res_high_po against 4kT/R |
 | `doc/figures/gm_id_*_tt.png` | the gm/ID plots of doc/characterisation.rst (generated, committed) |
 
-`make char-benchmark` times the characterisation against one ngspice process per corner and temperature. The
-tables are read through `orgel_sizer.table.Tables`, which interpolates at any point inside them and refuses one
+`make char-benchmark` times the characterisation against one ngspice process per corner and temperature, and
+`make size-benchmark` times the size search's compliance stage from the gm/ID tables against ngspice on the same
+candidates and VC grid (the reference branch and one unit, one ngspice process a candidate and corner), with the
+greatest difference of the two compliance figures. The tables are read through `orgel_sizer.table.Tables`, which interpolates at any point inside them and refuses one
 outside with the name of the axis.
 
 Other targets: `make` builds `build/netlist/dac_core.spice` and `build/gds/dac_core.gds` (with
