@@ -70,7 +70,9 @@ def kit_instance(sizes, device, name, nets):
     return f"X{name} {' '.join(nets)} {model}"
 
 
-def unit_deck(title, models, sizes, vgf, temp, vdd, units, marker, options=()):
+def unit_deck(title, models, sizes, vgf, temp, vdd, units, marker, options=(), drain=False):
+    """units copies of one unit at one gate voltage; each prints its OUT current in uA and, with drain, the
+    voltage on its main drain (the output cascode's source)"""
     lines = spice.header(title, models, None, temp, [PRECISION, *options])
     lines += ["",
               "* SUPPLIES AND BIAS",
@@ -82,7 +84,11 @@ def unit_deck(title, models, sizes, vgf, temp, vdd, units, marker, options=()):
                   *unit_instances(sizes, unit, f"out{unit}")]
     lines += ["", ".control", "op"]
     for unit in range(units):
-        lines += [f"let current{unit} = -i(VOUT{unit}) * 1e6", f"echo {marker} {unit} $&current{unit}"]
+        lines.append(f"let current{unit} = -i(VOUT{unit}) * 1e6")
+        if drain:
+            lines += [f"let drain{unit} = v(d{UNIT}_{unit})", f"echo {marker} {unit} $&current{unit} $&drain{unit}"]
+        else:
+            lines.append(f"echo {marker} {unit} $&current{unit}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -113,13 +119,19 @@ def unit_mismatch(sizes, vgf, run_folder, units=UNITS, seed=SEED):
     return spread(parse_units(output, SPREAD_MARKER, units, Path(run_folder) / f"{SPREAD_MARKER}.log"))
 
 
-def unit_current(sizes, vgf, corner, temp, run_folder):
-    """OUT current in uA of one unit at the nominal section of a corner"""
+def unit_bias(sizes, vgf, corner, temp, run_folder):
+    """OUT current in uA and main drain voltage of one unit at the nominal section of a corner"""
     title = f"{CURRENT_MARKER}: one unit at corner {corner.name}, {temp:g} C, VGF {vgf:g} V"
     models = spice.model_cards(corner.process, corner.res, corner.cap)
-    text = unit_deck(title, models, sizes, vgf, temp, corner.vdd, 1, CURRENT_MARKER)
+    text = unit_deck(title, models, sizes, vgf, temp, corner.vdd, 1, CURRENT_MARKER, drain=True)
     output = spice.simulate(run_folder, f"{CURRENT_MARKER}.spice", text, f"{CURRENT_MARKER}.log")
-    return parse_units(output, CURRENT_MARKER, 1, Path(run_folder) / f"{CURRENT_MARKER}.log")[0]
+    found = spice.results(output, CURRENT_MARKER, [(0,)], 2, Path(run_folder) / f"{CURRENT_MARKER}.log")
+    return found[(0,)]
+
+
+def unit_current(sizes, vgf, corner, temp, run_folder):
+    """OUT current in uA of one unit at the nominal section of a corner"""
+    return unit_bias(sizes, vgf, corner, temp, run_folder)[0]
 
 
 # NOISE

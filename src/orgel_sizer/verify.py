@@ -132,7 +132,7 @@ def verify(spec_path, sizes_path, netlist, area_report, run_folder, char="build/
     jobs_list = {
         "pairs": lambda: match.pair_sigmas(folder("pairs"), bare_shapes(sizes), BARE_PAIRS, PAIR_SEED),
         "units": lambda: simulate.unit_mismatch(sizes, tt.vgf, folder("units"), UNITS, UNIT_SEED),
-        "current": lambda: simulate.unit_current(sizes, tt.vgf, tt.corner, tt.temp, folder("current")),
+        "bias": lambda: simulate.unit_bias(sizes, tt.vgf, tt.corner, tt.temp, folder("bias")),
         "noise_tt": lambda: simulate.core_noise(netlist, sizes, tt.corner, tt.temp, folder("noise_tt")),
         "noise_worst": lambda: simulate.core_noise(netlist, sizes, noisiest.corner, noisiest.temp,
                                                    folder("noise_worst")),
@@ -159,7 +159,9 @@ def verify(spec_path, sizes_path, netlist, area_report, run_folder, char="build/
     rows += [
         Row("sigma of the unit current", f"{UNITS} units, tt_mm, {spec.mismatch_temp:g} C", spread,
             found["units"].sigma_pct, "%", PREDICTION_TOLERANCE),
-        Row("unit current at the predicted VGF", at(tt), spec.lsb_ua, found["current"], "uA", PREDICTION_TOLERANCE),
+        Row("unit current at the predicted VGF", at(tt), spec.lsb_ua, found["bias"][0], "uA", PREDICTION_TOLERANCE),
+        Row("VGS of the output cascode (narrowest device)", at(tt), sizes.vc - tt.main_op.vds - tt.main_op.vsb,
+            sizes.vc - found["bias"][1], "V", PREDICTION_TOLERANCE),
         Row("output noise of the units, ideal filter", at(tt), tt.noise_pa, found["noise_tt"].in_rms_pa, "pA",
             PREDICTION_TOLERANCE),
         Row("output noise of the units, ideal filter", at(noisiest) + " (worst)", noisiest.noise_pa,
