@@ -81,7 +81,8 @@ test: all char
 	$(SIZER) verify --spec $(SPEC) --sizes $(SIZES)
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: size
+	$(MAKE) all
 	signoff run $(SIGNOFF_CONFIG)
 
 build/extracted/dac_core.spice: build/netlist/dac_core.spice build/gds/dac_core.gds

@@ -71,8 +71,32 @@ Ports
 Sizes
 =====
 
-The sizes below are the start point of dac_core. They are kept in sizes.toml, which is not generated yet and will be written
-by the sizer, and both the schematic and the layout read them from there.
+dac_core now carries the sizes that ``orgel-sizer size`` writes into design/ambient_dac/sizes.toml, and both the
+schematic and the layout read them from there:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Device
+     - Size
+     - Drawn as
+   * - Main device (nfet_01v8)
+     - W/L = 56/8 um
+     - Four fingers of 14 um in two halves of two fingers
+   * - Output and dump cascodes (nfet_01v8)
+     - W/L = 8/1 um
+     - Two fingers of 4 um
+   * - Degeneration (res_high_po_0p35)
+     - 0.35 um by 160 um
+     - Sixteen segments of 10 um, eight under each half of the main device
+   * - Cascode bias VC
+     - 1.105 V
+     - A source in the testbenches of dac_core, the middle of the sizer's VC window (1.06 V to 1.15 V)
+
+How the sizer reached them and how its predictions compare with ngspice is in "Sizing the dac_core units". The
+rest of this note was written for the start sizes below, and every figure in it was made at those sizes (commit
+44ff3ad and earlier) unless it names another run. The start sizes were:
 
 .. list-table::
    :header-rows: 1
@@ -781,6 +805,13 @@ The device cells fill 78.0 % of the cell. The previous floorplan measured 393.83
 was 60 % filled, with its 17,391 um2 of device cells (four full-length dummies among them). The whole block, with
 its filter element, decoder, drivers and VC branch, must fit 20,000 um2, so the area row stays open: the core alone
 is 1,716 um2 over it at the start sizes, and the sizer will have to find smaller sizes.
+
+At the sizer's point (``make layout`` at commit 6c979cf) the cell measures 119.48 um by 86.74 um (10,364 um2) and
+is 70.5 % filled: main halves 17.12 x 14.92 um, resistor groups 14.56 x 8.74 um (sixteen segments make them
+taller than at the start sizes) and cascodes 3.12 x 4.59 um. Where a candidate's resistor group is wider than its
+main half the columns are set by the resistors, so the row-end dummies now keep the gap between two halves from
+the outer halves rather than from the edge of the column; at the start sizes and at this point both rules place
+them alike. The area row stays open until the whole block is laid out.
 
 
 First run of the extracted core

@@ -6,12 +6,11 @@ We track here every finding against the plan of the ambient DAC ("Ambient-light 
 the fix that the plan now carries, and the test or run that must show the fix works. A finding is closed only when
 that test or run exists in the project and passes.
 
-At present the project contains dac_core, which holds the eight steered units and the reference branch, and the
-characterisation steps of the sizer (gm/ID tables, matching and noise fits). The decoder, the cascode drivers, the
-gate-line filter, the FAST_START switch, the benches of the whole block and the sizing and verification steps are
-not built yet. Of the tests and runs named below, only the resistor noise run of finding 6, the cut check of
-case 5 of the second review and the layout checks of the last section exist, and every other row says what it is
-waiting for.
+At present the project contains dac_core, which holds the eight steered units and the reference branch, the
+characterisation steps of the sizer (gm/ID tables, matching and noise fits, resistor runs), and the sizing and
+verification steps ("Sizing the dac_core units"), which now set the sizes of dac_core. The decoder, the cascode
+drivers, the gate-line filter, the FAST_START switch and the benches of the whole block are not built yet. Each
+row below says which test or run exists and which is still waiting.
 
 
 Findings of the first review
@@ -104,7 +103,12 @@ filter), at tt unless the row says otherwise.
        search. The units get 75 % of the noise power, and the filter capacitance comes from the main device gates
        and from MIM above the array.
      - The report of the sizer for these three figures at its chosen point, each checked against an ngspice run.
-     - Not built yet. The sizer does not exist, and dac_core carries start sizes (80/16 and 40/2) until it does.
+     - Built. ``orgel-sizer size`` holds the units' noise, the compliance change and the core's area in one
+       search, each at all 15 corner and temperature points rather than at an assumed one. At its point (56/8,
+       8/1, 16 x 10 um, VC 1.105 V) it names ff at 85 C for noise (103.2 pA predicted, 102.9 pA in ngspice),
+       ss at 85 C for compliance (0.774 % predicted, 0.740 % in ngspice) and 10,364 um2 of area (the built GDS
+       gives the same), all in ``make verify``. The plan's worst corners for the start sizes (ss and fs at -20 C)
+       are not the worst at a VC inside the window, which a pytest case shows.
    * - 8
      - The filter resistance that noise needs conflicts with leakage on VGF.
      - high
@@ -148,10 +152,12 @@ filter), at tt unless the row says otherwise.
      - Verify compares bare pairs without degeneration at both ends of the fitted range as well as the sized unit,
        and fails when the residual of the fit exceeds 15 %.
      - The patch pelgrom_no_sqrt applied to a copy must make verify fail.
-     - Partly built. ``orgel-sizer match`` fits A_VT, A_beta and A_R and records each residual. Verify and
-       the patch do not exist yet. The plain fit over 1 to 256 um2 leaves the nfet at a residual of 25.2 %
-       (seed 1), because the kit scales the nfet's VT mismatch with its geometry, so a 15 % bound on the residual
-       would fail on the kit itself. That has to be settled when verify is built.
+     - Built. The fit and every prediction take the area term from one function (``pelgrom.area_term``), and the
+       model carries a length and a width term (finding 17), which brings the nfet's residual from 23.9 % to
+       11.2 % at seed 1. ``orgel-sizer verify`` compares bare pairs at 1 x 1 um, 16 x 16 um and the sized
+       56 x 8 um (within 8.4 %, 3.2 % and 1.6 %) and fails past a 15 % residual. The patch pelgrom_no_sqrt makes
+       verify print ``verify: FAIL`` on a copy, and it is the [[fault]] pelgrom_no_sqrt of signoff, whose faults
+       check passed.
 
 
 Cases from a second review
@@ -223,8 +229,12 @@ Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist ye
      - Draw the reference resistor from nine unit resistors where the spread needs it, add mismatch to the gain
        budget, and hold 3 % in every mismatch sample.
      - The binding row gain_error_mc (gain within 3 % in each of 40 samples).
-     - Still open and listed. The dc bench and the whole block do not exist, so gain_error_mc stays in
-       signoff/pending. At the start sizes the measured full-scale sigma is 0.265 % (above).
+     - Partly built, and the row stays listed. The sizer limits the unit spread so that the gain of eight units
+       over one plain reference unit stays inside 3 % less the margin in all 40 samples with chance 0.99, which
+       allows 0.617 %. The sized unit spreads 0.273 % (0.265 % in 200 units in ngspice), so the nine-part
+       reference, needed above 0.8 %, is not drawn. ``make core-mismatch`` on the sized core gave a full-scale
+       sigma of 0.302 % and a worst sample of -0.858 % in 40. The dc bench and the whole block do not exist, so
+       gain_error_mc stays in signoff/pending.
    * - 3
      - If OUT is low during FAST_START, the DAC starts about 3 LSB wrong and stays there.
      - high
@@ -306,3 +316,65 @@ are described in doc/ambient_dac.rst (sections "Floorplan" to "Area").
        and a via, contact row, track set or line set that cannot fit stops the build with an error (pytest cases
        for each).
      - Done.
+
+
+Third review (characterisation, layout and compliance of dac_core)
+==================================================================
+
+These are findings 17 to 20 of "Design review of the ambient DAC plan" (section "Third review"), made with decks
+written apart from the project's own. Each fix belongs to the sizer and its verify step, except the replica
+branch of finding 20, which belongs to the whole block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 25 20 15 15
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - In the project
+   * - 17
+     - A Pelgrom fit over square devices cannot separate the length and width terms.
+     - high
+     - The nfet's VT mismatch carries a geometry factor in the kit, so the plain fit left 25 % residual at 8 x 8 um,
+       and 16/1 and 1/16 um devices of equal area spread 0.88 mV and 0.95 to 0.98 mV against 0.908 mV from the fit.
+     - Pairs of unequal W and L at equal area in the match step, and a model with a length and a width term.
+     - Verify's bare-pair comparison at a non-square geometry, and the residual printed per geometry.
+     - Built. The match step adds 16 x 1, 1 x 16, 4 x 1 and 1 x 4 um (and a 0.35 x 45.72 um resistor), 200 pairs
+       each, and fits sigma = a / sqrt(W L) (1 + b_l / L)(1 + b_w / W). At seed 1 the nfet VT model is
+       a = 3.109 mV um, b_l = 0.096 um, b_w = 0.272 um with 11.2 % residual (plain fit 23.9 %), and it gives
+       0.866 and 0.994 mV for 16/1 and 1/16. ``orgel-sizer match`` prints every geometry's sigma with its
+       model's deviation there, and verify holds the sized 56 x 8 um pair within 1.6 %
+       ("Characterisation of the kit", section on matching, and "Sizing the dac_core units").
+   * - 18
+     - The tables hold one width.
+     - medium
+     - ID/W at W = 1 um was 23 % below the W = 10 um table, and 16 % below at W = 2 um.
+     - A device narrower than 5 um has its bias confirmed by a direct operating point.
+     - Verify's comparison of the narrowest sized device with its prediction.
+     - Built. The narrowest sized device is the cascode (4 um fingers). Verify compares its VGS at tt, 27 C with a
+       direct operating point of one unit: 0.6495 V predicted, 0.6505 V in ngspice. The unit current at the
+       predicted VGF read 1.001 uA. No device of the units is narrower than 4 um a finger; the filter element,
+       the VC replica and the drivers are not sized yet.
+   * - 19
+     - A pooled gamma understates the white noise.
+     - medium
+     - At W/L 10/2 and gm/ID 15 the pooled nfet gamma predicted 12 % less drain noise than ngspice gave.
+     - The sizer interpolates gamma and KF from the per-point values near its operating point.
+     - Verify's noise comparison of the sized unit.
+     - Built. The noise prediction takes gamma, KF and EF from the noise step's fit points (linear in gm/ID and in
+       log L). Verify held the units' noise within 0.6 % at tt, 27 C and 0.3 % at ff, 85 C.
+   * - 20
+     - VC at 0.8 V is too low for the cold slow corners.
+     - high
+     - The extracted start sizes read 2.04 % at ss, -20 C and 1.70 % at fs, -20 C.
+     - VC from a replica of one unit that tracks corner and temperature.
+     - The compliance bench of the whole block with its own VC branch at all 15 points, and the sizer's printed
+       VC window.
+     - Partly built. The sizer prints the window of a fixed VC over the 15 points and takes its middle: 1.06 V to
+       1.15 V at the sized point, VC = 1.105 V. The extracted sized core reads at most 0.742 % (ss, 85 C) with VC
+       from a source. The replica branch and the whole block's compliance bench belong to the whole DAC, and
+       the compliance row stays in signoff/pending.

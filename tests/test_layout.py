@@ -289,8 +289,8 @@ def test_area_report(built):
     assert report["area_um2"] == pytest.approx(report["width_um"] * report["height_um"], rel=1e-4)
 
 
-# Listed miss: the sizer's point has resistor groups wider than their main halves and the wiring rows of the
-# start sizes, so its device cells fill about 70 % of the cell (78 % at the start sizes).
+# Listed miss: the sizer's main halves are a third of the start sizes' in area while the tap, track and cascode
+# rows keep their height, so device cells fill about 70 % of the cell (78 % at the start sizes).
 @pytest.mark.xfail(strict=True, reason="listed miss: the sized core fills about 70 % of its box, under 75 %")
 def test_area_fill(built):
     assert build.read_area(build.area_path(built))["fill"] >= 0.75

@@ -408,7 +408,9 @@ def report(result):
              f"{'device':<12} {'w um':>6} {'l um':>6} {'area um2':>8}  sigma"]
     for device, found in result.devices.items():
         for shape in found.geometries:
-            sigmas = ", ".join(f"{quantity} {value:.4g} {SIGMA_UNITS[quantity]}"
+            # each sigma with the deviation of its model there, the residual of the fit geometry by geometry
+            sigmas = ", ".join(f"{quantity} {value:.4g} {SIGMA_UNITS[quantity]} "
+                               f"(model {100.0 * _deviation(found, quantity, shape):+.1f} %)"
                                for quantity, value in shape.sigma.items())
             lines.append(f"{device:<12} {shape.w:>6g} {shape.l:>6g} {shape.area:>8.4g}  {sigmas}")
     lines.append("")
@@ -420,6 +422,10 @@ def report(result):
                          f"residual {100.0 * coefficient.residual:.1f} % at {worst.w:g} x {worst.l:g} um; "
                          f"plain a = {coefficient.plain:.4g}, residual {100.0 * coefficient.plain_residual:.1f} %")
     return "\n".join(lines)
+
+
+def _deviation(found, quantity, shape):
+    return float(found.coefficients[quantity].model.sigma(shape.w, shape.l)) / shape.sigma[quantity] - 1.0
 
 
 def main(args):

@@ -462,8 +462,8 @@ def report(spec, outcome, figures=None):
     counts = outcome.counts
     lines = [f"searched {counts.get('screened', 0)} main devices and resistors at {len(spec.corners)} corners and "
              f"{len(spec.temps)} temperatures: {counts.get('noise', 0)} meet the noise target, "
-             f"{counts.get('spread', 0)} the spread as well, {counts.get('area', 0)} with a cascode fit the core's "
-             f"area, {counts.get('compliance', 0)} tried for compliance ({outcome.seconds:.1f} s)"]
+             f"{counts.get('spread', 0)} the spread as well, {counts.get('area', 0)} fit the core's area with the "
+             f"least cascode, {counts.get('compliance', 0)} held to compliance ({outcome.seconds:.1f} s)"]
     if outcome.chosen is None:
         lines.append("NO POINT MEETS THE SPECIFICATION")
         best = outcome.best

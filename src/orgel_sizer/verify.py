@@ -178,12 +178,12 @@ def verify(spec_path, sizes_path, netlist, area_report, run_folder, char="build/
 
 
 def table(rows):
-    lines = [f"{'prediction':<42} {'at':<34} {'predicted':>11} {'simulated':>11} {'unit':<5} "
+    lines = [f"{'prediction':<44} {'at':<34} {'predicted':>11} {'simulated':>11} {'unit':<5} "
              f"{'deviation':>9} {'limit':>6}"]
     for row in rows:
         flag = "  MISS" if row.miss else ""
         simulated = "" if row.kind == "bound" else f"{row.simulated:11.4g}"
-        lines.append(f"{row.name:<42} {row.where:<34} {row.predicted:11.4g} {simulated:>11} {row.unit:<5} "
+        lines.append(f"{row.name:<44} {row.where:<34} {row.predicted:11.4g} {simulated:>11} {row.unit:<5} "
                      f"{100 * row.deviation:+8.1f}% {100 * row.tolerance:5.0f}%{flag}")
     return "\n".join(lines)
 

@@ -6,8 +6,10 @@ ambient-light cancellation DAC of a PPG read channel, which sinks (code + 1) x 1
 
 The project now holds `dac_core`: the eight steered units and the reference branch of that DAC, written
 from `design/ambient_dac/sizes.toml` into an xschem schematic and a layout (Magic draws the devices,
-klayout.db places and wires them), and the first steps of the sizer, which characterise the kit in ngspice
-(gm/ID tables, Pelgrom coefficients and noise fits, described in `doc/characterisation.rst`).
+klayout.db places and wires them). The sizer characterises the kit in ngspice (gm/ID tables, Pelgrom models,
+noise fits and resistor runs, described in `doc/characterisation.rst`), sizes the units, cascodes, degeneration
+and cascode bias from `specs/ambient_dac.toml`, and holds every prediction against ngspice
+(`doc/sizing.rst`).
 
 ## Commands
 
@@ -16,8 +18,8 @@ and install the package with its test requirements into it.
 
 | Purpose | Command |
 |---|---|
-| Main job: build dac_core from sizes.toml and sign it off | `make signoff` |
-| Tests: build every netlist, layout and characterisation table from source, then run pytest | `make test` |
+| Main job: size dac_core from specs/ambient_dac.toml, build it and sign it off | `make signoff` |
+| Tests: build every netlist, layout and characterisation table from source, verify the sizer's predictions, then run pytest | `make test` |
 
 `make char` characterises the kit in ngspice and writes what the sizer knows about it into `build/char`:
 
@@ -26,7 +28,16 @@ and install the package with its test requirements into it.
 | `build/char/CORNER.npz` for tt, ss, ff, sf and fs | gm/ID tables of nfet_01v8 and pfet_01v8 (ID/W, gm/ID, gds/ID, vdsat, Cgg/W) over temperature, L, VSB, VDS and VGS |
 | `build/char/match.json` | Pelgrom models of VT, beta and R mismatch (a with a length and a width term) from 200 tt_mm pairs of each geometry, with each fit's residual |
 | `build/char/noise.json` | gamma and the flicker coefficient and exponent per device, corner and temperature, and res_high_po against 4kT/R |
+| `build/char/resistors.json` | head and per-length resistance of 0.35 um res_high_po segments at every corner of the limits file, with its passives, and temperature |
 | `doc/figures/gm_id_*_tt.png` | the gm/ID plots of doc/characterisation.rst (generated, committed) |
+
+`make size` runs `orgel-sizer size specs/ambient_dac.toml`, which searches the main device, cascodes,
+resistor and VC with every row held at its worst of the five corners and three temperatures, and rewrites
+`design/ambient_dac/sizes.toml` (a generated file with its predictions; pytest checks that the committed one is
+what the search writes). A specification that cannot be met prints the rows in conflict and the closest point,
+and writes nothing. `make verify` runs `orgel-sizer verify`, which simulates the sized unit and the built core in
+ngspice and fails where a prediction lies more than 30 % from its simulation, the Pelgrom fit's residual exceeds
+15 % or the area estimate lies more than 5 % from the built GDS; `make test` runs it.
 
 `make char-benchmark` times the characterisation against one ngspice process per corner and temperature, and
 `make size-benchmark` times the size search's compliance stage from the gm/ID tables against ngspice on the same
@@ -61,6 +72,8 @@ The project's sign-off is `signoff`, a command of this machine. It runs the kit'
 Magic's full rules), LVS with Magic and netgen, extraction, and the benches of the specification. Only a
 last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`, which holds every row, cell and fault of the specification not met or built yet.
+Its faults check plants `tests/faults/pelgrom_no_sqrt.patch` (the Pelgrom area term without its square root) in a
+copy of the project and requires `make verify` there to fail with `verify: FAIL`.
 
 ## Tools
 
@@ -81,9 +94,10 @@ The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`). Simulations load
 
 | Folder | Contents |
 |---|---|
-| src/orgel_sizer/ | the tool: characterisation and fits, table reader, sizes reader, schematic writer, layout writer, checks |
-| design/ambient_dac/ | sizes.toml and the generated xschem schematic |
+| src/orgel_sizer/ | the tool: characterisation and fits, table reader, specification and sizes readers, unit model, search, verify, schematic writer, layout writer, checks |
+| specs/ | ambient_dac.toml, the sizer's input |
+| design/ambient_dac/ | sizes.toml written by the sizer, with its predictions, and the generated xschem schematic |
 | signoff/ | ambient_dac.toml, the locked ambient_dac.limits.toml, pending |
 | doc/ | design notes (the area estimate among them), the design review table, and the generated plots in doc/figures |
-| tests/ | pytest; tests/cases/ holds inputs we write |
+| tests/ | pytest; tests/cases/ holds inputs we write, tests/faults/ the deliberate-bug patches |
 | build/ | everything generated, never committed |
