@@ -735,6 +735,40 @@ the flatness and band limits just inside and just outside, missing or foreign ta
 garbled and incomplete noise files, truncated and missing raw files, an error line and a crash of ngspice.
 
 
+Resistor runs for the sizer
+===========================
+
+``orgel-sizer resistors`` (part of ``make char``) measures 0.35 um res_high_po segments of 5, 10, 20 and 40 um
+with 0.2 V across them, at every corner of signoff/ambient_dac.limits.toml with that corner's own passives (high
+at ss, low at ff), at -20, 27 and 85 C. One ngspice run a corner takes all twelve operating points. A straight
+line R = head + R' L through the four lengths gives the two heads of one segment and the body per um, which the
+sizer adds up for any segment length and count (build/char/resistors.json). The run at commit 6c979cf gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - -20 C (head, Ohm/um)
+     - 27 C
+     - 85 C
+   * - tt, sf, fs
+     - 958 Ohm, 973.9
+     - 963 Ohm, 994.9
+     - 972 Ohm, 1028.3
+   * - ss, high passives
+     - 1054 Ohm, 1072.6
+     - 1060 Ohm, 1095.7
+     - 1069 Ohm, 1132.5
+   * - ff, low passives
+     - 855 Ohm, 859.0
+     - 859 Ohm, 877.6
+     - 867 Ohm, 907.0
+
+The passives move the resistance by +10 % and -12 % against tt, and 105 K of temperature by about 6 %. The sf and fs
+sections carry the nominal passives, so they equal tt. pytest holds the tt line against the noise step's own
+0.35 x 160 um resistor at every temperature (within 0.2 %), and checks the line fit against hand arithmetic.
+
 Model limits seen here
 ======================
 

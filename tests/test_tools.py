@@ -62,3 +62,18 @@ def test_read_json_fails_on_a_missing_or_garbled_file(tmp_path, text, message):
 def test_read_json_reads_a_whole_file(tmp_path):
     (tmp_path / "figures.json").write_text('{"a": [1, 2.5]}\n')
     assert tools.read_json(tmp_path / "figures.json", "the step") == {"a": [1, 2.5]}
+
+
+# PARALLEL CALLS
+def test_parallel_keeps_the_order_of_the_calls():
+    import time
+    calls = [lambda: (time.sleep(0.05), "slow")[1], lambda: "fast"]
+    assert tools.parallel(calls, 2) == ["slow", "fast"]
+    assert tools.parallel(list(reversed(calls)), 2) == ["fast", "slow"]
+
+
+def test_parallel_raises_the_first_failure():
+    def broken():
+        raise tools.ToolError("ngspice exited with 1")
+    with pytest.raises(tools.ToolError, match="exited with 1"):
+        tools.parallel([lambda: 1, broken, lambda: 3], 1)

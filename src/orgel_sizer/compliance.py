@@ -1,9 +1,7 @@
 """Compliance of dac_core at full scale: OUT swept from 0.3 V to 1.5 V at every corner and temperature."""
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
-import tomllib
 
 from . import core, spice, tools
 from .sizes import load as load_sizes
@@ -60,12 +58,7 @@ class Point:
 def load_limits(path):
     """Corners, temperatures and the upper limit of the compliance row of a limits file."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise tools.ToolError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise tools.ToolError(f"{path}: is not valid TOML ({error})") from None
+    table = tools.read_toml(path)
     if table.get("kit") != KIT:
         raise tools.ToolError(f"{path}: kit {table.get('kit')!r}, but this bench runs on {KIT} only")
 
@@ -112,24 +105,12 @@ def deck(netlist, models, corner, temp, vc, iref_ua):
     lines = spice.header(f"{MARKER}: {CELL} at code {FULL_SCALE}, OUT swept, corner {corner.name} at {temp:g} C",
                          models, netlist, temp)
     lines += ["",
-              *spice.bias(corner.vdd, vc, iref_ua, dump=corner.vdd),
-              "",
-              f"* CASCODE GATES AT CODE {FULL_SCALE}",
-              *spice.gate_sources(FULL_SCALE, vc),
-              "",
-              spice.core_instance("XCORE"),
+              *spice.full_scale_core(corner.vdd, vc, iref_ua),
               "",
               ".control",
               f"dc VOUT {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
               "let iout = -i(VOUT) * 1e6",
-              "let vout = v(out)",
-              "let index = 0",
-              "while index < length(iout)",
-              "  let volts = vout[index]",
-              "  let micro = iout[index]",
-              f"  echo {MARKER} $&index $&volts $&micro",
-              "  let index = index + 1",
-              "end",
+              *spice.sweep_lines(MARKER, "iout"),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -138,15 +119,7 @@ def deck(netlist, models, corner, temp, vc, iref_ua):
 # PARSING
 def parse(output, log="ngspice output"):
     """The sweep as (V(OUT), I(OUT) uA) for every point; a point off the expected grid fails."""
-    found = spice.results(output, MARKER, [(index,) for index in range(POINTS)], 2, log)
-    sweep = []
-    for index in range(POINTS):
-        volts, current = found[(index,)]
-        expected = SWEEP_START + index * SWEEP_STEP
-        if abs(volts - expected) > 1e-6:
-            raise tools.ToolError(f"sweep point {index} at {volts} V, expected {expected:.3f} V (log {log})")
-        sweep.append((volts, current))
-    return sweep
+    return spice.sweep_results(output, MARKER, POINTS, SWEEP_START, SWEEP_STEP, log)
 
 
 # REPORT
@@ -200,14 +173,7 @@ def measure(sizes_path, netlist_path, limits_path, run_folder, jobs=2):
         return run_point(netlist, models[corner.name], corner, temp, sizes, run_folder_of(run_folder, corner, temp),
                          limit)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(simulate, corner, temp) for corner, temp in runs]
-        try:
-            points = [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    points = tools.parallel([lambda corner=corner, temp=temp: simulate(corner, temp) for corner, temp in runs], jobs)
 
     spice.write_table(Path(run_folder) / TABLE,
                       ["corner", "process", "vdd", "res", "cap", "temp_c", "i_0p3_ua", "i_0p9_ua", "i_1p5_ua",

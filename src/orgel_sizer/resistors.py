@@ -1,6 +1,5 @@
 """Resistance of res_high_po segments at every corner of the specification, with its passives, and temperature."""
 
-from concurrent.futures import ThreadPoolExecutor
 import json
 from pathlib import Path
 
@@ -63,8 +62,7 @@ def measure(limits_path, out, run_folder, jobs=2):
         return {"name": corner.name, "process": corner.process, "res": corner.res, "cap": corner.cap,
                 "temps": entries}
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(run, corners))
+    results = tools.parallel([lambda corner=corner: run(corner) for corner in corners], jobs)
     document = {"format": FORMAT, "width": WIDTH, "lengths": list(LENGTHS), "voltage": VOLTAGE,
                 "note": "written by orgel-sizer resistors; R of one segment = head + per_um * L in Ohm, L in um",
                 "corners": results}

@@ -234,26 +234,14 @@ def resistance_deck(netlist, models, sizes, corner, temp):
     lines = spice.header(f"{RESISTANCE_MARKER}: {CELL} at code {FULL_SCALE}, OUT swept about {spice.OUT_LEVEL} V, "
                          f"corner {corner.name} at {temp:g} C", models, netlist, temp, [PRECISION])
     lines += ["",
-              *spice.bias(corner.vdd, sizes.vc, sizes.iref_ua, dump=corner.vdd),
-              "",
-              f"* CASCODE GATES AT CODE {FULL_SCALE}",
-              *spice.gate_sources(FULL_SCALE, sizes.vc),
-              "",
-              spice.core_instance("XCORE"),
+              *spice.full_scale_core(corner.vdd, sizes.vc, sizes.iref_ua),
               "",
               ".control",
               "dc VOUT {:.10g} {:.10g} {:.10g}".format(*SWEEP),
-              "let vout = v(out)",
               "let iout = -i(VOUT)",
               # echo prints six digits, so the change from the centre point is printed instead of the current.
               f"let change = (iout - iout[{SWEEP_CENTRE}]) * 1e12",
-              "let index = 0",
-              "while index < length(change)",
-              "  let volts = vout[index]",
-              "  let pico = change[index]",
-              f"  echo {RESISTANCE_MARKER} $&index $&volts $&pico",
-              "  let index = index + 1",
-              "end",
+              *spice.sweep_lines(RESISTANCE_MARKER, "change"),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -261,15 +249,7 @@ def resistance_deck(netlist, models, sizes, corner, temp):
 
 def parse_sweep(output, log="ngspice output"):
     """(V(OUT), change of I(OUT) in pA) at every point of the sweep; a point off the grid fails"""
-    found = spice.results(output, RESISTANCE_MARKER, [(index,) for index in range(SWEEP_POINTS)], 2, log)
-    sweep = []
-    for index in range(SWEEP_POINTS):
-        volts, change = found[(index,)]
-        expected = SWEEP[0] + index * SWEEP[2]
-        if abs(volts - expected) > 1e-6:
-            raise tools.ToolError(f"sweep point {index} at {volts} V, expected {expected:.3f} V (log {log})")
-        sweep.append((volts, change))
-    return sweep
+    return spice.sweep_results(output, RESISTANCE_MARKER, SWEEP_POINTS, SWEEP[0], SWEEP[2], log)
 
 
 def slope_resistance(sweep):

@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 import math
-import tomllib
+
+from . import tools
 
 NFET_L_MIN = 0.15
 NFET_L_MAX = 20.0       # last nfet_01v8 bin of the combined models
@@ -116,12 +117,5 @@ def parse(table, path="sizes.toml"):
 
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizesError(f"{path}: cannot be read ({error.strerror})") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: is not valid TOML ({error})") from None
+    table = tools.read_toml(path, SizesError)
     return parse(table, path)

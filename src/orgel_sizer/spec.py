@@ -3,7 +3,6 @@
 from dataclasses import dataclass
 import math
 from pathlib import Path
-import tomllib
 
 from . import compliance, kit, spice, tools
 
@@ -200,14 +199,7 @@ def parse(table, path="spec.toml"):
 
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpecError(f"{path}: cannot be read ({error.strerror})") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: is not valid TOML ({error})") from None
+    table = tools.read_toml(path, SpecError)
     try:
         return parse(table, path)
     except tools.ToolError as error:

@@ -130,6 +130,17 @@ def gate_sources(code, vc):
     return lines
 
 
+def full_scale_core(vdd, vc, iref_ua):
+    """Bias, cascode gates at the full-scale code and one dac_core, for the benches that sweep OUT"""
+    full_scale = core.UNITS - 1
+    return [*bias(vdd, vc, iref_ua, dump=vdd),
+            "",
+            f"* CASCODE GATES AT CODE {full_scale}",
+            *gate_sources(full_scale, vc),
+            "",
+            core_instance("XCORE")]
+
+
 def core_instance(name, nodes=None):
     """One dac_core; every port sits on the net of its own name in lower case, VSS on ground, unless nodes says."""
     nodes = nodes or {}
@@ -149,6 +160,32 @@ def code_steps(vc, measure):
         # come out empty and the parser rejects them instead of repeating the previous code.
         lines += ["destroy all", "op", *measure(code)]
     return lines
+
+
+# SWEEPS OF OUT
+def sweep_lines(marker, vector):
+    """Control lines that print 'marker index V(OUT) value' for every point of a dc sweep of OUT"""
+    return ["let vout = v(out)",
+            "let index = 0",
+            f"while index < length({vector})",
+            "  let volts = vout[index]",
+            f"  let value = {vector}[index]",
+            f"  echo {marker} $&index $&volts $&value",
+            "  let index = index + 1",
+            "end"]
+
+
+def sweep_results(output, marker, points, start, step, log):
+    """(V(OUT), value) at every point of a sweep printed by sweep_lines; a point off the grid fails"""
+    found = results(output, marker, [(index,) for index in range(points)], 2, log)
+    sweep = []
+    for index in range(points):
+        volts, value = found[(index,)]
+        expected = start + index * step
+        if abs(volts - expected) > 1e-6:
+            raise tools.ToolError(f"sweep point {index} at {volts} V, expected {expected:.3f} V (log {log})")
+        sweep.append((volts, value))
+    return sweep
 
 
 # RUN

@@ -1,12 +1,14 @@
 """Running the EDA tools, and writing outputs so that a failed step leaves nothing behind."""
 
 import contextlib
+from concurrent.futures import ThreadPoolExecutor
 import json
 import os
 from pathlib import Path
 import shutil
 import subprocess
 import tempfile
+import tomllib
 
 
 class ToolError(RuntimeError):
@@ -93,6 +95,19 @@ def _text(output):
     return output
 
 
+def parallel(calls, jobs):
+    """Results of calls (functions of no argument) in their order, jobs at a time; the first failure cancels the
+    calls not yet started and is raised"""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(call) for call in calls]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
 def read_json(path, producer):
     """A JSON file that a step of ours wrote; a missing, unreadable or garbled file fails and names the step"""
     path = Path(path)
@@ -104,6 +119,17 @@ def read_json(path, producer):
         raise ToolError(f"{path}: cannot be read ({error.strerror})") from None
     except (UnicodeDecodeError, ValueError) as error:
         raise ToolError(f"{path}: is not valid JSON ({error})") from None
+
+
+def read_toml(path, error=ToolError):
+    """A TOML file as a dict; a missing, unreadable or garbled file raises error"""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as failure:
+        raise error(f"{path}: cannot be read ({failure.strerror})") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as failure:
+        raise error(f"{path}: is not valid TOML ({failure})") from None
 
 
 def subckt_ports(text, cell):

@@ -1,6 +1,5 @@
 """orgel-sizer verify: the sizer's predictions for the sized unit and core held against ngspice."""
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 import math
 from pathlib import Path
@@ -142,14 +141,7 @@ def verify(spec_path, sizes_path, netlist, area_report, run_folder, char="build/
         "compliance_other": lambda: simulate.core_compliance(netlist, sizes, other.corner, other.temp,
                                                              folder("compliance_other"), limit),
     }
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs_list.items()}
-        try:
-            found = {name: future.result() for name, future in futures.items()}
-        except BaseException:
-            for future in futures.values():
-                future.cancel()
-            raise
+    found = dict(zip(jobs_list, tools.parallel(list(jobs_list.values()), jobs)))
 
     def at(point):
         return f"{point.corner.name}, {point.temp:g} C"
