@@ -25,6 +25,7 @@ CASCODES = ((4.0, 1.0, 2), (4.0, 2.0, 2), (10.0, 1.0, 2), (10.0, 2.0, 2), (10.0,
 VC_GRID = tuple(round(0.6 + 0.01 * k, 3) for k in range(81))  # V
 VC_STEP = 0.005                                                 # V, the chosen VC is rounded to this
 SCREEN_VDS = 0.2                # V, the main device's VDS while screening noise and spread
+CLOSEST_TRIALS = 6              # screened candidates evaluated in full when nothing meets the specification
 CURRENT_UNIT = 1e-6             # A in a uA
 
 
@@ -290,7 +291,7 @@ def search(context):
 
     # Screen: noise and spread
     survivors = []
-    closest = None
+    screened = []
     counts = {"screened": 0, "noise": 0, "spread": 0, "area": 0, "compliance": 0}
     spread_limit = min(sigma_limits(spec, 0.0).values())
     for main_l in MAIN_LENGTHS:
@@ -300,7 +301,7 @@ def search(context):
                 counts["screened"] += 1
                 candidate = Candidate(main_l, width, segments, segment_l)
                 ratios = {"noise": noise_pa[i, j] / noise_target, "spread": spread[i, j] / spread_limit}
-                closest = _closer(closest, candidate, ratios)
+                screened.append((max(ratios.values()), candidate))
                 if ratios["noise"] > 1.0:
                     continue
                 counts["noise"] += 1
@@ -317,8 +318,6 @@ def search(context):
             continue
         if area["area_um2"] <= area_target:
             placed.append((area["area_um2"], candidate))
-        else:
-            closest = _closer(closest, candidate, {"area": area["area_um2"] / area_target})
     counts["area"] = len(placed)
     placed.sort(key=lambda item: (item[0], item[1].main_l, item[1].main_w, item[1].segments, item[1].segment_l))
 
@@ -335,9 +334,6 @@ def search(context):
             change, gain = compliance_grid(context, trial, vcs)
             window = vc_window(change, gain, vcs, change_target, gain_target)
             if window is None:
-                finite = np.where(np.isfinite(change), change, np.inf).max(axis=0)
-                closest = _closer(closest, trial, {"compliance": float(finite.min()) / change_target,
-                                                   "area": area["area_um2"] / area_target})
                 continue
             vc = round(round(0.5 * (window[0] + window[1]) / VC_STEP) * VC_STEP, 4)
             chosen = replace(trial, vc=vc)
@@ -350,7 +346,6 @@ def search(context):
             ratios = {"noise": noisiest.noise_pa / noise_target, "compliance": steepest.change_pct / change_target,
                       "spread": sigma / min(limits.values()), "area": area["area_um2"] / area_target}
             if not all(math.isfinite(ratio) and ratio <= 1.0 for ratio in ratios.values()):
-                closest = _closer(closest, chosen, ratios)
                 continue
             outcome = Outcome(chosen, points, window, area, sigma, (vt_part, r_part), limits)
             break
@@ -358,9 +353,54 @@ def search(context):
             break
     outcome.counts = counts
     outcome.tried = tried
-    outcome.best = closest
+    if outcome.chosen is None:
+        outcome.best = closest_point(context, tried, screened)
     outcome.seconds = time.monotonic() - started
     return outcome
+
+
+def closest_point(context, tried, screened, count=CLOSEST_TRIALS):
+    """Where nothing meets the specification: of the candidates held to compliance and the screened ones nearest
+    their noise and spread targets that the generator draws, the one whose worst row is least"""
+    spec = context.spec
+    trials = list(tried)
+    for _, candidate in sorted(screened, key=lambda item: item[0]):
+        if len(trials) >= len(tried) + count:
+            break
+        trial = replace(candidate, cascode=CASCODES[0], vc=1.0)
+        if area_of(trial, spec) is not None:
+            trials.append(trial)
+    best = None
+    for trial in trials:
+        result = complete(context, trial)
+        score = max((ratio if math.isfinite(ratio) else math.inf) for ratio, _ in result["rows"].values())
+        if best is None or score < best[0]:
+            best = (score, result)
+    return best[1] if best else None
+
+
+def complete(context, candidate):
+    """Every row of a candidate, at the VC where its worst compliance point is least: each row as a share of its
+    target, with the corner and temperature where it is worst"""
+    spec = context.spec
+    vcs = np.array(VC_GRID)
+    change, _ = compliance_grid(context, candidate, vcs)
+    steepest = np.where(np.isfinite(change), change, np.inf).max(axis=0)
+    candidate = replace(candidate, vc=float(vcs[int(np.argmin(steepest))]))
+    points = evaluate(context, candidate)
+    tt = next(p for p in points if p.corner.name == "tt" and p.temp == spec.mismatch_temp)
+    noisiest = worst(points, lambda p: p.noise_pa)
+    worst_change = worst(points, lambda p: p.change_pct)
+    area = area_of(candidate, spec)
+    spread = unit_spread_at(context, candidate, tt)[0] if tt.main_op is not None else float("nan")
+
+    def where(point):
+        return f"{point.corner.name}, {point.temp:g} C"
+    rows = {"noise": (noisiest.noise_pa / spec.target(spec.unit_noise_pa), where(noisiest)),
+            "compliance": (worst_change.change_pct / spec.target(spec.change_pct), where(worst_change)),
+            "spread": (spread / min(sigma_limits(spec, tt.gain_pct).values()), where(tt)),
+            "area": (area["area_um2"] / spec.core_um2 if area else float("inf"), "layout generator")}
+    return {"candidate": candidate, "rows": rows}
 
 
 def unit_spread_at(context, candidate, point):
@@ -369,14 +409,6 @@ def unit_spread_at(context, candidate, point):
         / math.sqrt(candidate.segments)
     sigma, vt_part, r_part = model.unit_sigma(point.main_op, point.r, sigma_vt, sigma_r)
     return float(sigma), float(vt_part), float(r_part)
-
-
-def _closer(closest, candidate, ratios):
-    """Keep the candidate whose worst ratio of figure to target is least"""
-    score = max(ratios.values())
-    if closest is None or score < closest["score"]:
-        return {"score": score, "candidate": candidate, "ratios": dict(ratios)}
-    return closest
 
 
 # PREDICTIONS
@@ -469,11 +501,15 @@ def report(spec, outcome, figures=None):
         best = outcome.best
         if best is not None:
             candidate = best["candidate"]
-            lines.append(f"closest: main {candidate.main_w * MAIN_FINGERS:g}/{candidate.main_l:g} um, resistor "
-                         f"{candidate.segments} x {candidate.segment_l:g} um, cascode {candidate.cascode}")
-            for row, ratio in best["ratios"].items():
-                flag = "  CONFLICT" if ratio > 1.0 else ""
-                lines.append(f"  {row:<11} {100 * ratio:6.1f} % of its target{flag}")
+            w, l, fingers = candidate.cascode
+            lines.append(f"closest: main {candidate.main_w:g} um x {MAIN_FINGERS} / {candidate.main_l:g} um, "
+                         f"resistor {candidate.segments} x {candidate.segment_l:g} um, cascode {w:g} um x {fingers} "
+                         f"/ {l:g} um, VC {candidate.vc:g} V")
+            for row, (ratio, at) in best["rows"].items():
+                flag = "  CONFLICT" if not ratio <= 1.0 else ""
+                lines.append(f"  {row:<11} {100 * ratio:7.1f} % of its target, worst at {at}{flag}")
+            conflicts = [row for row, (ratio, _) in best["rows"].items() if not ratio <= 1.0]
+            lines.append(f"rows in conflict: {', '.join(conflicts)}")
         return "\n".join(lines)
     candidate = outcome.chosen
     w, l, fingers = candidate.cascode
