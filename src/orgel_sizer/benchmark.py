@@ -1,4 +1,5 @@
 from concurrent.futures import ThreadPoolExecutor
+from itertools import product
 from pathlib import Path
 import resource
 import time
@@ -10,6 +11,13 @@ from . import core, search, simulate, spec as spec_module, spice, tools
 MARKER = "size_benchmark"
 DECK, LOG, _ = spice.file_names(MARKER)
 AGREEMENT_FLOOR_PCT = 0.1       # relative agreement is taken where the direct change lies above this
+SCREEN_MARKER = "size_screen"
+SCREEN_CURRENT_MARKER = "size_screen_current"
+SCREEN_BAND_MARKER = "size_screen_band"
+SCREEN_DECK, SCREEN_LOG, _ = spice.file_names(SCREEN_MARKER)
+LOOP_GAIN = 1e6                 # V/V of the source that sets each copy's gate
+SCREEN_VDS_TOLERANCE = 1e-3     # V
+SCREEN_SAMPLE = 10              # screening candidates timed on both sides
 
 
 # DECK
@@ -132,6 +140,131 @@ def direct_compliance_grid(spec, candidate, vcs, run_folder, jobs):
     return direct_compliance_grids(spec, [candidate], vcs, run_folder, jobs)[0]
 
 
+# SCREEN DECK
+def screen_lines(sizes, tag, gate, drain):
+    """Kit instances of the resistor segments and main device of unit 0 as core draws them, the inner nets
+    tagged"""
+    ports = {"VSS": "0", "VGF": gate, "D0": drain}
+    return [simulate.kit_instance(sizes, device, f"{device.name}_{tag}",
+                                  [ports.get(net, f"{net.lower()}_{tag}") for net in device.pins.values()])
+            for device in core.branch_devices(sizes, "0") if device.kind == "res" or device.name == "M0"]
+
+
+def screen_deck(spec, corner, sizes_list):
+    """Main device and degeneration of every candidate at one corner and every temperature of the spec: a copy
+    carries the LSB current at SCREEN_VDS, and a held unit on the copy's gate and drain voltages gives its drain
+    current noise over the spec's band"""
+    current = spec.lsb_ua * search.CURRENT_UNIT
+    count = f"{len(sizes_list)} candidate" + ("s" if len(sizes_list) != 1 else "")
+    lines = [f"* {SCREEN_MARKER}: main device and degeneration of {count} at corner {corner.name}, "
+             f"{len(spec.temps)} temperatures, {spec.lsb_ua:g} uA at VDS {search.SCREEN_VDS:g} V",
+             *spice.model_cards(corner.process, corner.res, corner.cap),
+             ".option num_threads=1",
+             simulate.PRECISION,
+             "",
+             "* SUPPLY",
+             f"VDD vdd 0 {corner.vdd}"]
+    for index, sizes in enumerate(sizes_list):
+        # The loop source drives the copy's gate until its drain sits SCREEN_VDS above its source, so the copy
+        # carries the LSB current at the tables' operating point without knowing the source voltage first.
+        lines += ["",
+                  f"* CANDIDATE {index}",
+                  f"IREF_{index} vdd dc_{index} {current!r}",
+                  f"VSHIFT_{index} dc_{index} xc_{index} {search.SCREEN_VDS!r}",
+                  f"ELOOP_{index} gc_{index} 0 xc_{index} s0_c{index} {LOOP_GAIN:g}",
+                  *screen_lines(sizes, f"c{index}", f"gc_{index}", f"dc_{index}"),
+                  f"VGATE_{index} gh_{index} 0 dc {simulate.GATE_GUESS} ac 1",
+                  f"VDRAIN_{index} dh_{index} 0 {search.SCREEN_VDS!r}",
+                  f"HSENSE_{index} sense_{index} 0 VDRAIN_{index} 1",
+                  *screen_lines(sizes, f"h{index}", f"gh_{index}", f"dh_{index}")]
+    lines += ["",
+              ".nodeset " + " ".join(f"v(gc_{index})={simulate.GATE_GUESS}" for index in range(len(sizes_list))),
+              "",
+              ".control",
+              "let tindex = 0",
+              "foreach celsius " + " ".join(f"{temp:g}" for temp in spec.temps),
+              "  option temp=$celsius",
+              "  destroy all",
+              "  op"]
+    for index in range(len(sizes_list)):
+        lines += [f"  let gate{index} = v(gc_{index})",
+                  f"  let drain{index} = v(dc_{index})",
+                  f"  alter VGATE_{index} dc = gate{index}",
+                  f"  alter VDRAIN_{index} dc = drain{index}"]
+    lines += ["  destroy all", "  op"]
+    for index in range(len(sizes_list)):
+        lines += [f"  let held = -i(VDRAIN_{index}) * 1e6",
+                  f"  let vds = v(dh_{index}) - v(s0_h{index})",
+                  f"  echo {SCREEN_CURRENT_MARKER} $&tindex {index} $&held $&vds"]
+    for index in range(len(sizes_list)):
+        lines += ["  " + line for line in simulate.noise_lines(f"v(sense_{index})", f"VGATE_{index}",
+                                                                 simulate.POINTS_PER_DECADE, SCREEN_BAND_MARKER,
+                                                                 f"$&tindex {index} ", spec.band_hz)]
+    lines += ["  let tindex = tindex + 1",
+              "end",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_screen(output, spec, candidates, log="ngspice output"):
+    """Output noise of the units in pA as an array (temperature, candidate); a held unit off the LSB current or
+    off SCREEN_VDS fails"""
+    temps = range(len(spec.temps))
+    held = spice.results(output, SCREEN_CURRENT_MARKER, [(t, k) for t in temps for k in range(candidates)], 2, log)
+    for (t, k), (current_ua, vds) in held.items():
+        if not simulate.close(current_ua, spec.lsb_ua, simulate.HELD_TOLERANCE):
+            raise tools.ToolError(f"candidate {k} at {spec.temps[t]:g} C: the held unit carries {current_ua:g} uA, "
+                                  f"not {spec.lsb_ua:g} uA (log {log})")
+        if abs(vds - search.SCREEN_VDS) > SCREEN_VDS_TOLERANCE:
+            raise tools.ToolError(f"candidate {k} at {spec.temps[t]:g} C: the held unit runs at VDS {vds:g} V, "
+                                  f"not {search.SCREEN_VDS:g} V (log {log})")
+    found = spice.results(output, SCREEN_BAND_MARKER,
+                          [(t, k, band) for t in temps for k in range(candidates) for band in (0, 1)], 3, log)
+    noise = np.empty((len(spec.temps), candidates))
+    for t in temps:
+        for k in range(candidates):
+            unit = simulate.band_total([found[(t, k, 0)], found[(t, k, 1)]], simulate.POINTS_PER_DECADE, log,
+                                       spec.band_hz)
+            noise[t, k] = unit * np.sqrt(spec.units)
+    return noise
+
+
+def run_screen(text, spec, candidates, folder):
+    output = spice.simulate(folder, SCREEN_DECK, text, SCREEN_LOG)
+    return parse_screen(output, spec, candidates, Path(folder) / SCREEN_LOG)
+
+
+def direct_screen_points(spec, candidates, run_folder, jobs):
+    """Output noise of the units in pA of every candidate at every corner and temperature (candidates x points,
+    in the order of context.points), one ngspice process a corner"""
+    candidates = list(candidates)
+    if not candidates:
+        raise tools.ToolError("no candidate to screen")
+    tools.require("ngspice")
+    sizes_list = [candidate.sizes(spec.lsb_ua) for candidate in candidates]
+
+    def one(corner):
+        folder = Path(run_folder) / "screen" / corner.name
+        return run_screen(screen_deck(spec, corner, sizes_list), spec, len(candidates), folder)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(one, corner) for corner in spec.corners]
+        try:
+            noise = [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return np.concatenate(noise, axis=0).T
+
+
+def direct_screen(spec, candidates, run_folder, jobs):
+    """search.screen's noise figure of each candidate computed by ngspice: the worst output noise of the units in
+    pA over every corner and temperature of the spec"""
+    return direct_screen_points(spec, candidates, run_folder, jobs).max(axis=1)
+
+
 # AGREEMENT
 def agreement(spec, table, direct):
     """Greatest |difference| of the compliance change and of the gain error in % where both sides are finite,
@@ -167,72 +300,197 @@ def agreement(spec, table, direct):
             "direct_only": int((direct_solved & ~table_solved).sum())}
 
 
+def screen_agreement(table, direct):
+    """Greatest |relative difference| of the tables' noise figures against ngspice's, over the candidates that
+    both sides solve, with that candidate's index and figures and the candidates that only one side solves"""
+    table, direct = np.asarray(table, dtype=float), np.asarray(direct, dtype=float)
+    if table.shape != direct.shape or table.ndim != 1:
+        raise tools.ToolError(f"the tables give {table.shape} noise figures, ngspice {direct.shape}")
+    table_solved = np.isfinite(table) & (table > 0)
+    direct_solved = np.isfinite(direct) & (direct > 0)
+    both = table_solved & direct_solved
+    if not both.any():
+        raise tools.ToolError("no screening candidate is solved by both the tables and ngspice, so they cannot be "
+                              "compared")
+    relative = np.where(both, np.abs(table / np.where(both, direct, 1.0) - 1.0), -1.0)
+    worst = int(np.argmax(relative))
+    return {"relative": float(relative[worst]), "candidate": worst, "table_pa": float(table[worst]),
+            "direct_pa": float(direct[worst]), "candidates": int(table.size), "both": int(both.sum()),
+            "table_only": int((table_solved & ~direct_solved).sum()),
+            "direct_only": int((direct_solved & ~table_solved).sum())}
+
+
 # BENCHMARK
+def screen_candidates(count):
+    """count of the search's screening candidates, spread evenly over its order (main length, width, then
+    resistor), the first and last among them"""
+    grid = [search.Candidate(main_l, main_w, segments, segment_l)
+            for main_l in search.MAIN_LENGTHS for main_w in search.MAIN_WIDTHS
+            for segments, segment_l in product(search.SEGMENTS, search.SEGMENT_LENGTHS)]
+    if not 1 <= count <= len(grid):
+        raise tools.ToolError(f"--screen {count}: the search screens {len(grid)} candidates, so take 1 to {len(grid)}")
+    return [grid[int(index)] for index in np.linspace(0, len(grid) - 1, count).round()]
+
+
+def table_screen(context, candidates):
+    """search.screen's noise figure of each candidate, one call a candidate"""
+    return np.array([search.screen(context, candidate.main_l, [candidate.main_w],
+                                   [(candidate.segments, candidate.segment_l)])[0][0, 0]
+                     for candidate in candidates])
+
+
 def children_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def benchmark(spec_path, candidates, run_folder, jobs, char="build/char"):
-    """Wall and process time of the compliance stage from the tables against ngspice on the same candidates over
-    search.VC_GRID, in one run, with the agreement of the two. candidates is a list of search.Candidate, or a
-    whole number to take that many of the candidates the search holds to compliance, in its order."""
+class Clock:
+    """Wall and process time of a block, ngspice's child processes counted in the process time"""
+
+    def __init__(self, candidates, processes):
+        self.figures = {"candidates": candidates, "processes": processes}
+
+    def __enter__(self):
+        self.started = (time.monotonic(), time.process_time(), children_seconds())
+        return self.figures
+
+    def __exit__(self, *exception):
+        wall, own, children = self.started
+        self.figures["wall_s"] = time.monotonic() - wall
+        self.figures["process_s"] = time.process_time() - own + children_seconds() - children
+        return False
+
+
+def scaled(per_candidate, counts):
+    """ngspice time of the whole search from its time a candidate of each stage and the search's counts; area
+    placement needs no ngspice"""
+    return {key: per_candidate["screen"][key] * counts["screened"]
+            + per_candidate["compliance"][key] * counts["compliance"] for key in ("wall_s", "process_s")}
+
+
+def benchmark(spec_path, candidates, run_folder, jobs, char="build/char", screened=SCREEN_SAMPLE):
+    """The whole search's wall and process time, and in the same run its screen and compliance stages from the
+    tables against ngspice on the same candidates, the ngspice time scaled to the search's counts, and the
+    agreement of the two. The screen takes screened of the search's screening candidates, spread evenly over its
+    order. candidates is a list of search.Candidate for the compliance stage, or a whole number to take that many
+    of the candidates the search holds to compliance, in its order."""
     spec = spec_module.load(spec_path)
     context = search.load_context(spec, char, f"{char}/resistors.json", f"{char}/noise.json", f"{char}/match.json")
+    sample = screen_candidates(screened)
+
+    # Whole search
+    with Clock(None, 1) as search_time:
+        outcome = search.search(context)
+    search_time["candidates"] = outcome.counts["screened"]
     if isinstance(candidates, int):
-        candidates = search.search(context).tried[:candidates]
+        candidates = outcome.tried[:candidates]
     candidates = list(candidates)
     if not candidates:
         raise tools.ToolError("no candidate to evaluate: the search holds none to compliance")
     vcs = np.array(search.VC_GRID)
+    times = {}
 
-    # Tables, one thread
-    # The search has filled the slice cache, so it is emptied to make the tables pay for their slices as a search
-    # of their own would.
+    # Screen from the tables
+    # The search has filled the slice cache, so it is emptied before each table stage to make the tables pay
+    # for their slices as a search of their own would.
     context.slices.clear()
-    wall, own = time.monotonic(), time.process_time()
-    table = [search.compliance_grid(context, candidate, vcs) for candidate in candidates]
-    table_time = {"wall_s": time.monotonic() - wall, "process_s": time.process_time() - own, "processes": 1}
+    with Clock(len(sample), 1) as times[("screen", "tables")]:
+        table_noise = table_screen(context, sample)
+    resistors = list(product(search.SEGMENTS, search.SEGMENT_LENGTHS))
+    context.slices.clear()
+    with Clock(len(search.MAIN_LENGTHS) * len(search.MAIN_WIDTHS) * len(resistors), 1) as grid_time:
+        for main_l in search.MAIN_LENGTHS:
+            search.screen(context, main_l, search.MAIN_WIDTHS, resistors)
 
-    # ngspice, jobs at a time
-    wall, own, children = time.monotonic(), time.process_time(), children_seconds()
-    direct = direct_compliance_grids(spec, candidates, vcs, run_folder, jobs)
-    direct_time = {"wall_s": time.monotonic() - wall,
-                   "process_s": time.process_time() - own + children_seconds() - children,
-                   "processes": len(candidates) * len(spec.corners)}
+    # Screen from ngspice
+    with Clock(len(sample), len(spec.corners)) as times[("screen", "ngspice")]:
+        direct_noise = direct_screen(spec, sample, run_folder, jobs)
 
-    return {"candidates": candidates, "vcs": vcs, "points": len(context.points), "jobs": jobs,
-            "tables": table_time, "ngspice": direct_time,
-            "ratio": {key: direct_time[key] / table_time[key] for key in ("wall_s", "process_s")},
+    # Compliance from the tables
+    context.slices.clear()
+    with Clock(len(candidates), 1) as times[("compliance", "tables")]:
+        table = [search.compliance_grid(context, candidate, vcs) for candidate in candidates]
+
+    # Compliance from ngspice
+    with Clock(len(candidates), len(candidates) * len(spec.corners)) as times[("compliance", "ngspice")]:
+        direct = direct_compliance_grids(spec, candidates, vcs, run_folder, jobs)
+
+    for figures in [*times.values(), grid_time]:
+        figures["wall_a_candidate_s"] = figures["wall_s"] / figures["candidates"]
+        figures["process_a_candidate_s"] = figures["process_s"] / figures["candidates"]
+    per_candidate = {stage: {key: times[(stage, "ngspice")][f"{key[:-2]}_a_candidate_s"]
+                             for key in ("wall_s", "process_s")} for stage in ("screen", "compliance")}
+    whole = scaled(per_candidate, outcome.counts)
+
+    return {"sample": sample, "candidates": candidates, "vcs": vcs, "points": len(context.points), "jobs": jobs,
+            "counts": dict(outcome.counts), "search": search_time, "times": times, "grid": grid_time,
+            "scaled": whole, "ratio": {key: whole[key] / search_time[key] for key in ("wall_s", "process_s")},
+            "screen_agreement": screen_agreement(table_noise, direct_noise),
+            "table_noise": table_noise, "direct_noise": direct_noise,
             "agreement": agreement(spec, table, direct)}
 
 
 # REPORT
-def describe(candidate):
+def describe(candidate, cascode=True):
+    text = (f"main {candidate.main_w:g} um x {search.MAIN_FINGERS} / {candidate.main_l:g} um, resistor "
+            f"{candidate.segments} x {candidate.segment_l:g} um")
+    if not cascode:
+        return text
     w, l, fingers = candidate.cascode
-    return (f"main {candidate.main_w:g} um x {search.MAIN_FINGERS} / {candidate.main_l:g} um, resistor "
-            f"{candidate.segments} x {candidate.segment_l:g} um, cascode {w:g} um x {fingers} / {l:g} um")
+    return text + f", cascode {w:g} um x {fingers} / {l:g} um"
 
 
 def report(result):
     vcs = result["vcs"]
-    lines = [f"{index}: {describe(candidate)}" for index, candidate in enumerate(result["candidates"])]
+    counts = result["counts"]
+    noise = zip(result["table_noise"], result["direct_noise"])
+    lines = [f"screening candidates, {len(result['sample'])} spread evenly over the search's {counts['screened']}, "
+             f"worst noise of the units in pA (tables, ngspice):"]
+    lines += [f"  {index}: {describe(candidate, cascode=False)}: {table:.2f}, {direct:.2f}"
+              for index, (candidate, (table, direct)) in enumerate(zip(result["sample"], noise))]
+    lines += ["compliance candidates:"]
+    lines += [f"  {index}: {describe(candidate)}" for index, candidate in enumerate(result["candidates"])]
+
+    search_time = result["search"]
     lines += ["",
-              f"{len(result['candidates'])} candidates x {result['points']} corners and temperatures x {len(vcs)} "
-              f"VC values from {vcs[0]:g} V to {vcs[-1]:g} V",
+              f"search: {counts['screened']} candidates screened for noise and spread, {counts['spread']} placed "
+              f"for area ({counts['area']} fit), {counts['compliance']} held to compliance, at {result['points']} "
+              f"corners and temperatures",
+              f"search wall time {search_time['wall_s']:.2f} s, process time {search_time['process_s']:.2f} s",
               "",
-              f"{'evaluation':<10} {'processes':>9} {'wall s':>9} {'process s':>10}"]
-    for name in ("tables", "ngspice"):
-        figure = result[name]
-        lines.append(f"{name:<10} {figure['processes']:>9} {figure['wall_s']:>9.2f} {figure['process_s']:>10.2f}")
-    ratio = result["ratio"]
-    lines.append(f"ngspice / tables: wall {ratio['wall_s']:.2f}, process time {ratio['process_s']:.2f} "
-                 f"(ngspice {result['jobs']} at a time)")
+              f"{'stage':<11} {'evaluation':<10} {'candidates':>10} {'processes':>9} {'wall s':>8} "
+              f"{'process s':>9} {'wall s a candidate':>18} {'process s a candidate':>21}"]
+    rows = [(stage, name, figure) for (stage, name), figure in result["times"].items()]
+    rows.append(("screen", "grid", result["grid"]))
+    for stage, name, figure in rows:
+        lines.append(f"{stage:<11} {name:<10} {figure['candidates']:>10} {figure['processes']:>9} "
+                     f"{figure['wall_s']:>8.2f} {figure['process_s']:>9.2f} {figure['wall_a_candidate_s']:>18.4g} "
+                     f"{figure['process_a_candidate_s']:>21.4g}")
+    lines.append(f"(grid: the tables over the search's whole screening grid, one call a main length as the search "
+                 f"makes them; ngspice {result['jobs']} at a time, one process a corner for the screen and a "
+                 f"candidate and corner for compliance)")
+
+    whole, ratio = result["scaled"], result["ratio"]
+    screen, compliance = result["times"][("screen", "ngspice")], result["times"][("compliance", "ngspice")]
+    lines += ["",
+              f"ngspice over the whole search, scaled from the sampled candidates ({screen['candidates']} screening, "
+              f"{compliance['candidates']} compliance) to the search's counts; ngspice was not run on the others:",
+              f"  screen {counts['screened']} x {screen['wall_a_candidate_s']:.4g} s + compliance "
+              f"{counts['compliance']} x {compliance['wall_a_candidate_s']:.4g} s + area placement 0 s "
+              f"= {whole['wall_s']:.1f} s wall, {whole['process_s']:.1f} s process time",
+              f"scaled ngspice / search: wall {ratio['wall_s']:.1f}, process time {ratio['process_s']:.1f}"]
+
+    figure = result["screen_agreement"]
+    lines += ["",
+              f"greatest |relative difference| of the screen noise, tables against ngspice: "
+              f"{100 * figure['relative']:.2f} % (screening candidate {figure['candidate']}: tables "
+              f"{figure['table_pa']:.2f} pA, ngspice {figure['direct_pa']:.2f} pA)",
+              f"screening candidates solved by both {figure['both']} of {figure['candidates']}, by ngspice only "
+              f"{figure['direct_only']}, by the tables only {figure['table_only']}"]
 
     figure = result["agreement"]
     at = figure["at"]
-    lines += ["",
-              f"greatest |difference| of the compliance change: {figure['change_pct']:.4f} % (candidate "
+    lines += [f"greatest |difference| of the compliance change: {figure['change_pct']:.4f} % (compliance candidate "
               f"{at['candidate']}, {at['corner']} at {at['temp']:g} C, VC {vcs[at['vc_index']]:g} V: tables "
               f"{at['table_pct']:.4f} %, ngspice {at['direct_pct']:.4f} %)",
               f"greatest |difference| of the gain error: {figure['gain_pct']:.4f} %"]
@@ -240,7 +498,6 @@ def report(result):
         lines.append(f"greatest difference of the compliance change against ngspice where ngspice gives more than "
                      f"{AGREEMENT_FLOOR_PCT:g} %: {100 * figure['relative']:.1f} % over {figure['relative_points']} "
                      f"points")
-    lines.append(f"points solved by both {figure['both']} of {figure['points']}, by ngspice only "
+    lines.append(f"compliance points solved by both {figure['both']} of {figure['points']}, by ngspice only "
                  f"{figure['direct_only']}, by the tables only {figure['table_only']}")
     return "\n".join(lines)
-

@@ -104,7 +104,8 @@ def _char_benchmark(args):
 
 def _size_benchmark(args):
     from . import benchmark
-    print(benchmark.report(benchmark.benchmark(args.spec, args.candidates, args.run, args.jobs, args.char)))
+    print(benchmark.report(benchmark.benchmark(args.spec, args.candidates, args.run, args.jobs, args.char,
+                                               args.screen)))
 
 
 def _core_steps(args):
@@ -205,11 +206,13 @@ def main(argv=None):
     search.add_arguments(command)
     command.set_defaults(handler=search.main)
 
-    command = commands.add_parser("size-benchmark", help="time the search's compliance stage from the tables "
-                                  "against ngspice on the same candidates")
+    command = commands.add_parser("size-benchmark", help="time the search against ngspice on the same candidates, "
+                                  "its screen and compliance stages each from the tables and from ngspice")
     command.add_argument("spec", nargs="?", default="specs/ambient_dac.toml")
     command.add_argument("--candidates", type=compliance.positive, default=3,
                          help="the first N candidates that the search holds to compliance")
+    command.add_argument("--screen", type=compliance.positive, default=10,
+                         help="N screening candidates spread evenly over the search's order")
     command.add_argument("--jobs", type=compliance.positive, default=2, help="ngspice runs at a time")
     command.add_argument("--run", default="build/size-benchmark", help="run folder for the decks and their logs")
     command.add_argument("--char", default="build/char", help="folder of the tables, fits and resistor runs")

@@ -135,11 +135,11 @@ def unit_current(sizes, vgf, corner, temp, run_folder):
 
 
 # NOISE
-def noise_bands(points_per_decade):
-    """Frequency ranges of the two noise analyses: whole decade steps up from BAND[0], then one linear step
-    to BAND[1]. A dec sweep stops at its last whole step below the stop frequency (8955 Hz at 20 points a decade
-    from 0.4 Hz), and onoise_total covers only the swept range, so the linear step adds the rest."""
-    low, high = BAND
+def noise_bands(points_per_decade, band=BAND):
+    """Frequency ranges of the two noise analyses: whole decade steps up from the band's start, then one linear
+    step to its stop. A dec sweep stops at its last whole step below the stop frequency (8955 Hz at 20 points a
+    decade from 0.4 Hz), and onoise_total covers only the swept range, so the linear step adds the rest."""
+    low, high = band
     steps = math.floor(points_per_decade * math.log10(high / low))
     top = low * 10 ** (steps / points_per_decade)
     if not low < top < high:
@@ -147,8 +147,26 @@ def noise_bands(points_per_decade):
     return (low, top), (top, high)
 
 
+def noise_lines(output, source, points_per_decade, marker, key="", band=BAND):
+    """Control lines of the two noise analyses of output against source, each printing the line
+    'marker key band first last total' with the band's first and last frequency and its total in pA"""
+    (low, top), (_, high) = noise_bands(points_per_decade, band)
+    lines = []
+    # noise leaves its integrated plot current and the spectrum as the plot before it, so the total is kept in a
+    # variable while the frequencies are read.
+    for index, sweep in enumerate([f"dec {points_per_decade} {low!r} {top!r}", f"lin 2 {top!r} {high!r}"]):
+        lines += ["destroy all",
+                  f"noise {output} {source} {sweep}",
+                  "let total = onoise_total * 1e12",
+                  "set total = $&total",
+                  "setplot previous",
+                  "let first = frequency[0]",
+                  "let last = frequency[length(frequency) - 1]",
+                  f"echo {marker} {key}{index} $&first $&last $total"]
+    return lines
+
+
 def noise_deck(netlist, models, sizes, corner, temp, points_per_decade):
-    (low, top), (_, high) = noise_bands(points_per_decade)
     held = {"OUT": "out_held", "VGF": "vgf_held", "REF": "ref_held"}
     lines = spice.header(f"core_noise: {CELL} at code {FULL_SCALE}, gate line held, corner {corner.name} at {temp:g} C",
                          models, netlist, temp, [PRECISION, f".option itl1={OP_ITERATIONS}"])
@@ -179,19 +197,10 @@ def noise_deck(netlist, models, sizes, corner, temp, points_per_decade):
               "op",
               "let tied = -i(VOUT) * 1e6",
               "let held = -i(VOUT_HELD) * 1e6",
-              f"echo {HELD_MARKER} 0 $&tied $&held"]
-    # noise leaves its integrated plot current and the spectrum as the plot before it, so the total is kept in a
-    # variable while the frequencies are read.
-    for band, sweep in enumerate([f"dec {points_per_decade} {low!r} {top!r}", f"lin 2 {top!r} {high!r}"]):
-        lines += ["destroy all",
-                  f"noise v(sense) VGF_HELD {sweep}",
-                  "let total = onoise_total * 1e12",
-                  "set total = $&total",
-                  "setplot previous",
-                  "let first = frequency[0]",
-                  "let last = frequency[length(frequency) - 1]",
-                  f"echo {BAND_MARKER} {band} $&first $&last $total"]
-    lines += [".endc", ".end"]
+              f"echo {HELD_MARKER} 0 $&tied $&held",
+              *noise_lines("v(sense)", "VGF_HELD", points_per_decade, BAND_MARKER),
+              ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -208,16 +217,22 @@ def parse_noise(output, points_per_decade, log="ngspice output"):
         raise tools.ToolError(f"the held copy carries {held:g} uA, the tied copy {tied:g} uA at VGF {gate:g} V "
                               f"(log {log})")
     found = spice.results(output, BAND_MARKER, [(0,), (1,)], 3, log)
+    return Noise(band_total([found[(0,)], found[(1,)]], points_per_decade, log), gate, held)
+
+
+def band_total(bands, points_per_decade, log="ngspice output", band=BAND):
+    """rms total in pA of the two noise analyses, given as (first Hz, last Hz, total pA) in the order of
+    noise_bands; a band that leaves a gap or does not integrate to a positive total fails"""
     power = 0.0
-    for band, (low, high) in enumerate(noise_bands(points_per_decade)):
-        first, last, total = found[(band,)]
+    for index, ((low, high), (first, last, total)) in enumerate(zip(noise_bands(points_per_decade, band), bands,
+                                                                    strict=True)):
         if not (close(first, low, ECHO_TOLERANCE) and close(last, high, ECHO_TOLERANCE)):
-            raise tools.ToolError(f"noise band {band} runs from {first:g} Hz to {last:g} Hz, not from {low:g} Hz "
+            raise tools.ToolError(f"noise band {index} runs from {first:g} Hz to {last:g} Hz, not from {low:g} Hz "
                                   f"to {high:g} Hz (log {log})")
         if total <= 0:
-            raise tools.ToolError(f"noise band {band} integrates to {total:g} pA (log {log})")
+            raise tools.ToolError(f"noise band {index} integrates to {total:g} pA (log {log})")
         power += total ** 2
-    return Noise(math.sqrt(power), gate, held)
+    return math.sqrt(power)
 
 
 def core_noise(netlist, sizes, corner, temp, run_folder, points_per_decade=POINTS_PER_DECADE):

@@ -29,9 +29,12 @@ and install the package with its test requirements into it.
 | `doc/figures/gm_id_*_tt.png` | the gm/ID plots of doc/characterisation.rst (generated, committed) |
 
 `make char-benchmark` times the characterisation against one ngspice process per corner and temperature, and
-`make size-benchmark` times the size search's compliance stage from the gm/ID tables against ngspice on the same
-candidates and VC grid (the reference branch and one unit, one ngspice process a candidate and corner), with the
-greatest difference of the two compliance figures. The tables are read through `orgel_sizer.table.Tables`, which interpolates at any point inside them and refuses one
+`make size-benchmark` times the whole size search and, in the same run, its two stages that ngspice would
+otherwise compute: the noise screen (10 screening candidates spread evenly over the search's order, one ngspice
+process a corner) and the compliance stage (the reference branch and one unit over the VC grid, one ngspice
+process a candidate and corner). It scales the ngspice time a candidate to the search's own counts, gives the
+ratio of that figure to the search's wall time, and prints how closely the tables' noise and compliance figures
+follow ngspice. The tables are read through `orgel_sizer.table.Tables`, which interpolates at any point inside them and refuses one
 outside with the name of the axis.
 
 Other targets: `make` builds `build/netlist/dac_core.spice` and `build/gds/dac_core.gds` (with
