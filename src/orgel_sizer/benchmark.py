@@ -1,4 +1,3 @@
-from concurrent.futures import ThreadPoolExecutor
 from itertools import product
 from pathlib import Path
 import resource
@@ -117,14 +116,7 @@ def direct_compliance_grids(spec, candidates, vcs, run_folder, jobs):
         folder = Path(run_folder) / f"candidate{index}" / corner.name
         return run_deck(deck(spec, corner, sizes, vcs), spec, vcs, sizes.iref_ua, folder)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(one, index, corner) for index, corner in runs]
-        try:
-            currents = [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    currents = tools.parallel([lambda index=index, corner=corner: one(index, corner) for index, corner in runs], jobs)
 
     grids = []
     corners = len(spec.corners)
@@ -248,14 +240,7 @@ def direct_screen_points(spec, candidates, run_folder, jobs):
         folder = Path(run_folder) / "screen" / corner.name
         return run_screen(screen_deck(spec, corner, sizes_list), spec, len(candidates), folder)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(one, corner) for corner in spec.corners]
-        try:
-            noise = [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    noise = tools.parallel([lambda corner=corner: one(corner) for corner in spec.corners], jobs)
     return np.concatenate(noise, axis=0).T
 
 
