@@ -105,15 +105,15 @@ hold.
 * The row of 18 cascodes, 1.2 um apart, is no wider than the array with its end dummies. With the four line
   slots that every built point used, this is close to 3 Wc <= S - 0.98 um, where Wc is the width of a cascode
   cell (fingers x (l + 0.29 um) + 0.54 um) and S the wider of the main half (2 l + 1.12 um) and the turned
-  resistor group (segment_l + 4.56 um). At the committed main device and resistor, a four-finger cascode may be
-  at most 2.25 um long.
+  resistor group (segment_l + 4.56 um). At the start sizes (80/16 um main device, 8 x 20 um resistor), a
+  four-finger cascode may be at most 2.25 um long.
 * The drain tracks of the cascodes fit inside their diffusion, which needs (n - 1) x 0.95 um <= w - 1.2 um for
   n packed tracks. The packing gave two to four tracks, so the least cascode w lies between 2.15 and 4.05 um
   depending on the other sizes.
 
 The line slots (at most eight) and the contact rows never limited a point of the sweep.
 
-The sweep stepped one size at a time away from the committed sizes, then took 150 random sets over the whole
+The sweep stepped one size at a time away from the start sizes, then took 150 random sets over the whole
 spread and 150 inside the structure above (four main fingers, main w of at least 12.65 um, an even number of
 cascode fingers, eight segments or more), every size drawn at 1 nm. The spread covers main w from 6 to 40 um and l from 2 to 20 um,
 cascode w from 2 to 10 um, l from 0.5 to 4 um and 2 to 8 fingers, and 4 to 16 segments of 5 to 40 um at

@@ -54,7 +54,7 @@ def test_sizes_without_predictions_fail(tmp_path):
     bare.write_text((CASES / "sizes_long_l.toml").read_text())
     with pytest.raises(ToolError, match="compliance_corner"):
         verify.named_point(bare)
-    with pytest.raises(ToolError, match="compliance_corner"):
+    with pytest.raises(ToolError, match="cannot be read"):
         verify.named_point(tmp_path / "absent.toml")
 
 

@@ -4,7 +4,6 @@ specification, every row held at its worst corner and temperature over all of th
 from dataclasses import dataclass, field, replace
 from itertools import product
 import math
-from pathlib import Path
 from statistics import NormalDist
 import time
 
@@ -19,7 +18,7 @@ MAIN_LENGTHS = (4.0, 6.0, 8.0, 12.0, 16.0, 20.0)               # um, points of t
 MAIN_WIDTHS = tuple(float(w) for w in np.arange(12.0, 40.01, 2.0))  # um a finger
 MAIN_FINGERS = 4                # two a half, the only count the layout generator draws
 RESISTOR_WIDTH = 0.35
-SEGMENTS = (4, 8, 12, 16)
+SEGMENTS = (8, 12, 16)          # the generator's six resistor tracks need eight or more
 SEGMENT_LENGTHS = tuple(float(l) for l in np.arange(6.0, 40.01, 2.0))
 CASCODES = ((4.0, 1.0, 2), (4.0, 2.0, 2), (10.0, 1.0, 2), (10.0, 2.0, 2), (10.0, 2.0, 4), (10.0, 4.0, 4))
 VC_GRID = tuple(round(0.6 + 0.01 * k, 3) for k in range(81))  # V

@@ -3,7 +3,6 @@
 from dataclasses import dataclass
 import math
 from pathlib import Path
-import tomllib
 
 from . import match, search, sizes as sizes_module, spec as spec_module, spice, tools
 
@@ -49,11 +48,11 @@ def judge(rows):
 def named_point(sizes_path):
     """Corner and temperature where the sizer put its worst compliance, from the prediction section"""
     path = Path(sizes_path)
+    table = tools.read_toml(path)
     try:
-        table = tomllib.loads(path.read_text())
         prediction = table["prediction"]
         return str(prediction["compliance_corner"]), float(prediction["compliance_temp"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError):
+    except (KeyError, TypeError, ValueError):
         raise tools.ToolError(f"{path}: no prediction.compliance_corner and compliance_temp "
                               f"(run orgel-sizer size first)") from None
 
