@@ -742,7 +742,7 @@ Resistor runs for the sizer
 with 0.2 V across them, at every corner of signoff/ambient_dac.limits.toml with that corner's own passives (high
 at ss, low at ff), at -20, 27 and 85 C. One ngspice run a corner takes all twelve operating points. A straight
 line R = head + R' L through the four lengths gives the two heads of one segment and the body per um, which the
-sizer adds up for any segment length and count (build/char/resistors.json). The run at commit 6c979cf gave:
+sizer adds up for any segment length and count (build/char/resistors.json). The run at commit 88e67a0 gave:
 
 .. list-table::
    :header-rows: 1
