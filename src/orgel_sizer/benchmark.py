@@ -20,13 +20,6 @@ SCREEN_SAMPLE = 10              # screening candidates timed on both sides
 
 
 # DECK
-def branch_lines(sizes, branch):
-    """Kit instances of one branch as core draws it, each net on its own name in lower case and VSS on ground"""
-    return [simulate.kit_instance(sizes, device, device.name,
-                                  ["0" if net == "VSS" else net.lower() for net in device.pins.values()])
-            for device in core.branch_devices(sizes, branch)]
-
-
 def deck(spec, corner, sizes, vcs):
     """Reference branch and unit 0 of one corner, OUT stepped over the output levels at every temperature of the
     spec and every VC of vcs"""
@@ -41,10 +34,10 @@ def deck(spec, corner, sizes, vcs):
              *spice.bias(corner.vdd, vcs[0], sizes.iref_ua, out=levels[0], dump=corner.vdd),
              "",
              "* REFERENCE BRANCH",
-             *branch_lines(sizes, core.REFERENCE),
+             *simulate.branch_instances(sizes, core.REFERENCE),
              "",
              "* UNIT 0",
-             *branch_lines(sizes, "0"),
+             *simulate.branch_instances(sizes, "0"),
              "",
              ".control",
              "let tindex = 0",
@@ -136,10 +129,8 @@ def direct_compliance_grid(spec, candidate, vcs, run_folder, jobs):
 def screen_lines(sizes, tag, gate, drain):
     """Kit instances of the resistor segments and main device of unit 0 as core draws them, the inner nets
     tagged"""
-    ports = {"VSS": "0", "VGF": gate, "D0": drain}
-    return [simulate.kit_instance(sizes, device, f"{device.name}_{tag}",
-                                  [ports.get(net, f"{net.lower()}_{tag}") for net in device.pins.values()])
-            for device in core.branch_devices(sizes, "0") if device.kind == "res" or device.name == "M0"]
+    return simulate.branch_instances(sizes, "0", {"VGF": gate, "D0": drain}, tag,
+                                     lambda device: device.kind == "res" or device.name == "M0")
 
 
 def screen_deck(spec, corner, sizes_list):

@@ -52,12 +52,17 @@ class Noise:
 # UNIT DECKS
 def unit_instances(sizes, unit, out):
     """Kit instances of one unit as core draws unit 0; its inner nets carry the unit's number"""
-    ports = {"VSS": "0", "VGF": "vgf", "VC": "vc", "DUMP": "dump", "OUT": out}
-    lines = []
-    for device in core.branch_devices(sizes, UNIT):
-        nets = [ports.get(net, f"{net.lower()}_{unit}") for net in device.pins.values()]
-        lines.append(kit_instance(sizes, device, f"{device.name}_{unit}", nets))
-    return lines
+    return branch_instances(sizes, UNIT, {"VGF": "vgf", "VC": "vc", "DUMP": "dump", "OUT": out}, unit)
+
+
+def branch_instances(sizes, branch, nets=None, tag=None, keep=None):
+    """Kit instances of one branch as core draws it: VSS on ground, a net named in nets on that node, any other on
+    its own name in lower case, tagged (as the instance names are) where a tag is given. keep picks devices."""
+    suffix = "" if tag is None else f"_{tag}"
+    nets = {"VSS": "0", **(nets or {})}
+    return [kit_instance(sizes, device, device.name + suffix,
+                         [nets.get(net, net.lower() + suffix) for net in device.pins.values()])
+            for device in core.branch_devices(sizes, branch) if keep is None or keep(device)]
 
 
 def kit_instance(sizes, device, name, nets):

@@ -612,6 +612,8 @@ def draw_ring_and_taps(canvas, plan):
     # Every n-diffusion must lie within 15 um of a p-tap (LU.2): a strip runs below every resistor row
     for y in plan.taps:
         _tap_strip(canvas, rules, x1, x2, y)
+    for start, stop, centre, horizontal in contact_rows(plan):
+        _contact_row(canvas, rules, start, stop, centre, horizontal)
 
 
 def draw_dummy_ties(canvas, plan):
@@ -804,7 +806,6 @@ def _tap_strip(canvas, rules, x1, x2, y):
     canvas.box(LI, x1, y - half, x2, y + half)
     canvas.box(MET1, x1, y - half, x2, y + half)
     canvas.box(PSDM, x1, y - half - rules.implant_overhang, x2, y + half + rules.implant_overhang)
-    _contact_row(canvas, rules, x1 + rules.ring_width, x2 - rules.ring_width, y, horizontal=True)
 
 
 def contact_count(rules, start, stop):
@@ -814,15 +815,19 @@ def contact_count(rules, start, stop):
     return count
 
 
-def check_contact_rows(plan):
-    """The contact rows that draw_ring_and_taps will draw, each of which must hold a contact"""
-    rules = plan.rules
+def contact_rows(plan):
+    """(start, stop, centre, horizontal) of every contact row of the guard ring and the tap strips"""
     x1, y1, x2, y2 = plan.ring
-    w = rules.ring_width
-    spans = [(x1, x2), (x1, x2), (y1 + w, y2 - w), (y1 + w, y2 - w)]
-    spans += [(x1 + w, x2 - w)] * len(plan.taps)
-    for start, stop in spans:
-        contact_count(rules, start, stop)
+    w = plan.rules.ring_width
+    rows = [(x1, x2, y1 + w / 2, True), (x1, x2, y2 - w / 2, True),
+            (y1 + w, y2 - w, x1 + w / 2, False), (y1 + w, y2 - w, x2 - w / 2, False)]
+    return rows + [(x1 + w, x2 - w, y, True) for y in plan.taps]
+
+
+def check_contact_rows(plan):
+    """Each contact row that draw_ring_and_taps will draw must hold a contact"""
+    for start, stop, _, _ in contact_rows(plan):
+        contact_count(plan.rules, start, stop)
 
 
 def _contact_row(canvas, rules, start, stop, centre, horizontal):
@@ -837,7 +842,7 @@ def _contact_row(canvas, rules, start, stop, centre, horizontal):
 
 
 def _guard_ring(canvas, rules, x1, y1, x2, y2):
-    """p+ tap ring with licon, li, mcon and met1, tied to VSS"""
+    """p+ tap ring with li and met1, tied to VSS; its contacts are among contact_rows"""
     w = rules.ring_width
     sides = [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
     overhang = rules.implant_overhang
@@ -846,7 +851,3 @@ def _guard_ring(canvas, rules, x1, y1, x2, y2):
         canvas.box(LI, bx1, by1, bx2, by2)
         canvas.box(MET1, bx1, by1, bx2, by2)
         canvas.box(PSDM, bx1 - overhang, by1 - overhang, bx2 + overhang, by2 + overhang)
-    _contact_row(canvas, rules, x1, x2, y1 + w / 2, horizontal=True)
-    _contact_row(canvas, rules, x1, x2, y2 - w / 2, horizontal=True)
-    _contact_row(canvas, rules, y1 + w, y2 - w, x1 + w / 2, horizontal=False)
-    _contact_row(canvas, rules, y1 + w, y2 - w, x2 - w / 2, horizontal=False)

@@ -92,11 +92,15 @@ def area_report(top, plan, sizes_source):
         "parts": {name: {**part, "area_um2": round(part["area_um2"], 1)} for name, part in parts.items()},
         "device_area_um2": round(devices, 1),
         "fill": round(devices / area, 4),
-        "floorplan": {"rows": assemble.ROWS, "columns": assemble.COLUMNS, "column_gap_um": plan.gap,
-                      "line_slots": plan.slots, "main_tracks": len(plan.main_tracks),
-                      "resistor_tracks": len(plan.resistor_tracks),
-                      "cascode_tracks": len({y for y, _, _ in plan.cascode_tracks.values()})},
+        "floorplan": floorplan_figures(plan),
     }
+
+
+def floorplan_figures(plan):
+    return {"rows": assemble.ROWS, "columns": assemble.COLUMNS, "column_gap_um": plan.gap,
+            "line_slots": plan.slots, "main_tracks": len(plan.main_tracks),
+            "resistor_tracks": len(plan.resistor_tracks),
+            "cascode_tracks": len({y for y, _, _ in plan.cascode_tracks.values()})}
 
 
 def read_area(path):

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import sizes as sizes_module
 from ..tools import ToolError
-from . import assemble, magic
+from . import assemble, build, magic
 from .assemble import DIFF, MET1, POLY
 
 # MAGIC GRID
@@ -238,10 +238,7 @@ def estimate(sizes):
         "parts": parts,
         "device_area_um2": round(devices, 1),
         "fill": round(devices / area, 4),
-        "floorplan": {"rows": assemble.ROWS, "columns": assemble.COLUMNS, "column_gap_um": plan.gap,
-                      "line_slots": plan.slots, "main_tracks": len(plan.main_tracks),
-                      "resistor_tracks": len(plan.resistor_tracks),
-                      "cascode_tracks": len({y for y, _, _ in plan.cascode_tracks.values()}),
+        "floorplan": {**build.floorplan_figures(plan),
                       "column_pitch_um": round(plan.columns[1] - plan.columns[0], 3),
                       "row_pitch_um": round(plan.rows[0] - plan.rows[1], 3)},
     }
