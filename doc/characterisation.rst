@@ -227,7 +227,7 @@ kit MOS instance carries its own model, about 0.8 MiB each.
 For every MOS pair the step finds the VGS of each device at two constant currents, those where the pair's mean
 curve has gm/ID = 5 and 15 1/V. The two differences, dVGS = dVT - (dbeta/beta) / (gm/ID), give dVT and
 dbeta/beta of the pair. A resistor pair gives dR/R from its two currents. The window holds both levels of every
-geometry above and of 80 x 16 um, the total width of the main device. A short pfet such as 16 x 0.15 um never
+geometry above and of 80 x 16 um, the main device of the start sizes. A short pfet such as 16 x 0.15 um never
 reaches 15 1/V in it, and the step then fails with the geometry named.
 
 ``match.pair_sigmas(run_folder, shapes, pairs, seed)`` runs the same deck and extraction for any list of
