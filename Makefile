@@ -17,7 +17,7 @@ TABLES := $(foreach corner,$(CORNERS),$(CHAR)/$(corner).npz)
 CHAR_SOURCES := $(addprefix src/orgel_sizer/,characterise.py kit.py rawfile.py spice.py tools.py)
 
 .PHONY: all venv schematic layout char char-benchmark size verify test signoff core-steps core-compliance core-mismatch \
-	size-benchmark lock clean
+	size-benchmark mc lock clean
 
 all: build/netlist/dac_core.spice build/gds/dac_core.gds
 
@@ -96,6 +96,15 @@ core-compliance: build/extracted/dac_core.spice
 
 core-mismatch: build/netlist/dac_core.spice
 	$(SIZER) core-mismatch --netlist $<
+
+# MISMATCH
+# Not part of test: SAMPLES runs of the dc bench at tt with mismatch, seeds from SEED up
+SAMPLES ?= 200
+SEED ?= 1
+JOBS ?= 2
+
+mc: $(VENV)/installed
+	$(SIZER) mc --samples $(SAMPLES) --seed $(SEED) --jobs $(JOBS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -218,6 +218,11 @@ def main(argv=None):
     command.add_argument("--char", default="build/char", help="folder of the tables, fits and resistor runs")
     command.set_defaults(handler=_size_benchmark)
 
+    from . import montecarlo
+    command = commands.add_parser("mc", help="dc bench of ambient_dac at tt with mismatch, one ngspice run a seed")
+    montecarlo.add_arguments(command)
+    command.set_defaults(handler=montecarlo.main)
+
     command = commands.add_parser("verify", help="hold the sizer's predictions against ngspice on the sized unit "
                                   "and core")
     from . import verify

@@ -58,6 +58,13 @@ the locked specification from the shared folder. Three runs measure dac_core on 
 | `make core-compliance` | the full-scale change from OUT = 0.3 V to 1.5 V of the extracted core at the five corners and three temperatures of the compliance row |
 | `make core-mismatch` | the spread of each unit against the reference and of the full scale, 40 samples of the schematic netlist at tt_mm |
 
+`make mc` runs the dc bench of `build/netlist/ambient_dac.spice` (with `dac_core.spice`) at tt with mismatch,
+one ngspice run a seed, for SAMPLES seeds from SEED (200 from 1 unless given) and JOBS runs at a time. Every
+run takes the kit's tt_mm section and the gmin of the `[spice]` options in `signoff/ambient_dac.toml`, as
+signoff's own samples do. It prints the worst DNL, INL and gain error with their seeds and the number of
+samples outside the rows dnl, inl and gain_error_mc, the mean and sigma of the gain error, and writes
+`build/mc/samples.csv`. A sample whose run fails fails the command. It is not part of `make test`.
+
 `.venv/bin/orgel-sizer cuts` counts the via cuts at every level of every current path of the built GDS and fails
 where a level holds fewer than two. `.venv/bin/orgel-sizer coverage` prints the share of each branch's main
 channel under met1, met2 and met3 and fails where the most and least covered branch of one level lie more than
@@ -99,6 +106,7 @@ The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`). Simulations load
 |---|---|
 | src/orgel_sizer/ | the tool: characterisation and fits, table reader, specification and sizes readers, unit model, search, verify, schematic writer, layout writer, checks |
 | specs/ | ambient_dac.toml, the sizer's input |
+| benches/ | the ngspice bench decks of ambient_dac (dc, compliance) |
 | design/ambient_dac/ | sizes.toml written by the sizer, with its predictions, and the generated xschem schematic |
 | signoff/ | ambient_dac.toml, the locked ambient_dac.limits.toml, pending |
 | doc/ | design notes (the area estimate among them), the design review table, and the generated plots in doc/figures |
