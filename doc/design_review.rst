@@ -179,8 +179,8 @@ the filter, which does not exist yet, so the recovery has not been simulated.
 
 Case 2. ``make core-mismatch`` (40 samples of the schematic netlist at tt_mm, 27 C, seed 1) gave a sigma of
 0.351 % for one unit against the reference and 0.265 % for the full scale against 8 x IREF, with a mean of
-+0.041 % for both. The estimate from the kit's mismatch terms is 0.347 % and 0.260 % (doc/ambient_dac.rst, section
-"Mismatch of the core"). The case's arithmetic holds for the plan's first-look spread of 1.5 to 1.8 %, but at the
++0.041 % for both. The estimate from the kit's mismatch terms is 0.347 % and 0.260 % ("dac_core of the ambient DAC",
+section "Mismatch of the core"). The case's arithmetic holds for the plan's first-look spread of 1.5 to 1.8 %, but at the
 start sizes of dac_core the 3 % limit lies more than ten sigma from the mean, so the nine-part reference is not
 needed there.
 
@@ -280,7 +280,7 @@ Review of the built dac_core layout
 
 A review of the built GDS of the first floorplan (two rows of nine columns, 29,057 um2) found three matching and
 area defects and asked for a restructured generator. All four items are repairs of dac_core in the generator and
-are described in doc/ambient_dac.rst (sections "Floorplan" to "Area").
+are described in "dac_core of the ambient DAC" (sections "Floorplan" to "Area").
 
 .. list-table::
    :header-rows: 1

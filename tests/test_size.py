@@ -135,7 +135,8 @@ def test_worst_compliance_is_not_the_cold_slow_corner(context):
 
 def test_compliance_of_the_start_sizes_against_the_extracted_core(context):
     # make core-compliance on the extracted start sizes at VC 0.8 V read 2.036 % at ss, -20 C and 1.701 % at fs,
-    # -20 C (doc/ambient_dac.rst); the tables must land within 15 % of both.
+    # -20 C ("dac_core of the ambient DAC", section "Compliance of the extracted core over the corners"); the tables
+    # must land within 15 % of both.
     start = search.Candidate(16.0, 20.0, 8, 20.0, (10.0, 2.0, 4), 0.8)
     points = {(p.corner.name, p.temp): p for p in search.evaluate(context, start)}
     assert points["ss", -20.0].change_pct == pytest.approx(2.036, rel=0.15)
