@@ -19,7 +19,7 @@ CHAR_SOURCES := $(addprefix src/orgel_sizer/,characterise.py kit.py rawfile.py s
 .PHONY: all venv schematic layout char char-benchmark size verify test signoff core-steps core-compliance core-mismatch \
 	size-benchmark lock clean
 
-all: build/netlist/dac_core.spice build/gds/dac_core.gds
+all: build/netlist/dac_core.spice build/netlist/ambient_dac.spice build/gds/dac_core.gds
 
 # PYTHON ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -31,13 +31,14 @@ $(VENV)/installed: pyproject.toml
 venv: $(VENV)/installed
 
 # VIEWS
-build/netlist/dac_core.spice: $(SIZES) $(SOURCES) $(VENV)/installed
+# One run writes both cells, their schematics and symbols under design/ambient_dac and both netlists
+build/netlist/dac_core.spice build/netlist/ambient_dac.spice &: $(SIZES) $(SOURCES) $(VENV)/installed
 	$(SIZER) schematic --sizes $(SIZES)
 
 build/gds/dac_core.gds: $(SIZES) $(SOURCES) $(VENV)/installed
 	$(SIZER) layout --sizes $(SIZES) --out $@
 
-schematic: build/netlist/dac_core.spice
+schematic: build/netlist/dac_core.spice build/netlist/ambient_dac.spice
 layout: build/gds/dac_core.gds
 
 # CHARACTERISATION

@@ -1,7 +1,6 @@
 import os
 from pathlib import Path
 import re
-import tempfile
 
 import pytest
 
@@ -32,15 +31,6 @@ def read_netlist(path):
     ports = next(card.split()[2:] for card in cards if card.lower().startswith(".subckt dac_core "))
     instances = {card.split()[0]: card.split()[1:] for card in cards if card[0] in "XxMmRr"}
     return ports, instances
-
-
-@pytest.fixture
-def scratch(tmp_path, monkeypatch):
-    """Keep the work folders that a failed run leaves behind inside tmp_path."""
-    folder = tmp_path / "scratch"
-    folder.mkdir()
-    monkeypatch.setattr(tempfile, "tempdir", str(folder))
-    return folder
 
 
 # BAD SIZES
@@ -111,12 +101,14 @@ def test_missing_symbol_fails(tmp_path, scratch, monkeypatch):
     assert not (tmp_path / "out").exists()
 
 
-# COMMITTED SCHEMATIC
+# COMMITTED SCHEMATICS AND SYMBOLS
 def test_committed_schematic_is_current(tmp_path, scratch, monkeypatch):
     monkeypatch.chdir(ROOT)
-    fresh = tmp_path / "dac_core.sch"
-    schematic.build(SIZES.relative_to(ROOT), fresh, tmp_path / "dac_core.spice")
-    assert fresh.read_bytes() == COMMITTED.read_bytes(), "run orgel-sizer schematic and commit dac_core.sch"
+    schematic.build(SIZES.relative_to(ROOT), tmp_path / "dac_core.sch", tmp_path / "dac_core.spice",
+                    tmp_path / "ambient_dac.sch", tmp_path / "ambient_dac.spice")
+    for name in ("dac_core.sch", "dac_core.sym", "ambient_dac.sch", "ambient_dac.sym"):
+        committed = COMMITTED.parent / name
+        assert (tmp_path / name).read_bytes() == committed.read_bytes(), f"run orgel-sizer schematic and commit {name}"
 
 
 def test_netlist_without_sch_path_fails(tmp_path, scratch, monkeypatch):

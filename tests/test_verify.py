@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 import shutil
@@ -60,8 +61,7 @@ def test_sizes_without_predictions_fail(tmp_path):
 
 def test_sizes_the_model_does_not_hold_fail():
     sizes = sizes_module.load(ROOT / "design" / "ambient_dac" / "sizes.toml")
-    odd = sizes_module.Sizes(sizes_module.Mos(sizes.main.w, sizes.main.l, 6), sizes.cascode, sizes.resistor,
-                             sizes.vc, sizes.iref_ua, "case")
+    odd = dataclasses.replace(sizes, main=sizes_module.Mos(sizes.main.w, sizes.main.l, 6), source="case")
     with pytest.raises(ToolError, match="main fingers"):
         verify.candidate_of(odd)
 

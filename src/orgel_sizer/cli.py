@@ -1,8 +1,9 @@
 import argparse
 import json
+from pathlib import Path
 import sys
 
-from . import compliance, core, kit, mismatch, steps
+from . import block, compliance, core, kit, mismatch, steps
 from .sizes import SizesError
 from .spec import SpecError
 from .tools import ToolError
@@ -12,7 +13,9 @@ DEFAULT_SIZES = "design/ambient_dac/sizes.toml"
 
 def _schematic(args):
     from . import schematic
-    schematic.build(args.sizes, args.out, args.netlist)
+    block_out = args.block_out or Path(args.out).with_name(f"{block.CELL}.sch")
+    block_netlist = args.block_netlist or Path(args.netlist).with_name(f"{block.CELL}.spice")
+    schematic.build(args.sizes, args.out, args.netlist, block_out, block_netlist)
 
 
 def _layout(args):
@@ -116,10 +119,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="orgel-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("schematic", help="write the xschem schematic of dac_core and netlist it")
+    command = commands.add_parser("schematic", help="write the xschem schematics and symbols of dac_core and "
+                                  "ambient_dac and netlist both")
     command.add_argument("--sizes", default=DEFAULT_SIZES)
-    command.add_argument("--out", default="design/ambient_dac/dac_core.sch")
+    command.add_argument("--out", default="design/ambient_dac/dac_core.sch", help="dac_core.sch, with dac_core.sym "
+                         "beside it")
     command.add_argument("--netlist", default="build/netlist/dac_core.spice")
+    command.add_argument("--block-out", default=None, help="ambient_dac.sch, with ambient_dac.sym beside it, in the "
+                         "folder of dac_core.sch (default: there)")
+    command.add_argument("--block-netlist", default=None, help="default: ambient_dac.spice beside the dac_core netlist")
     command.set_defaults(handler=_schematic)
 
     command = commands.add_parser("layout", help="draw dac_core with Magic and assemble it with KLayout")

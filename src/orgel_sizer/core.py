@@ -14,8 +14,8 @@ REFERENCE = "R"
 @dataclass(frozen=True)
 class Device:
     name: str
-    kind: str                   # nfet or res
-    pins: dict                  # nfet: d g s b, res: p m b
+    kind: str                   # nfet, pfet, res, cap, or cell for an instance of a cell of ours
+    pins: dict                  # nfet and pfet: d g s b, res: p m b, cap: c0 c1, cell: its ports
     params: dict = field(default_factory=dict)
 
 

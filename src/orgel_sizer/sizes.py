@@ -9,7 +9,14 @@ from . import tools
 NFET_L_MIN = 0.15
 NFET_L_MAX = 20.0       # last nfet_01v8 bin of the combined models
 NFET_W_MIN = 0.42
+# The ss models of nfet_01v8 and pfet_01v8 stop in BSIM4's parameter check (Pclm not positive) at W = 0.42 um
+# and L = 20 um, and the nfet already at L = 19 um, so a narrow device is held to 18 um.
+NARROW_W = 0.5
+NARROW_L_MAX = 18.0
 RES_HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+SEGMENT_L_MIN = 0.5
+MIM_SIDE_MIN = 2.0      # um, least side of cap_mim_m3_1 in the kit's device generator
+BLOCK_SECTIONS = ("bias_branch", "filter", "logic", "driver")
 
 
 class SizesError(ValueError):
@@ -44,6 +51,57 @@ class Resistor:
 
 
 @dataclass(frozen=True)
+class BiasBranch:
+    replica_fingers: int        # of the main device's width and length
+    replica_segments: int       # of the core's resistor segment
+    extra_segments: int
+    extra_segment_l: float
+    mirror_w: float             # per finger, um
+    mirror_l: float
+    mirror_in_fingers: int
+    mirror_out_fingers: int
+
+
+@dataclass(frozen=True)
+class Filter:
+    tap_w: float
+    tap_l: float
+    sink_diode_w: float         # per finger, um
+    sink_diode_l: float
+    sink_diode_fingers: int
+    sink_w: float
+    sink_l: float
+    replica_w: float            # per finger, um
+    replica_l: float
+    replica_fingers: int
+    element_w: float
+    element_l: float
+    elements: int
+    switch_w: float             # per finger, um
+    switch_l: float
+    switch_fingers: int
+    capacitor_w: float
+    capacitor_l: float
+    capacitors: int
+
+
+@dataclass(frozen=True)
+class Logic:
+    nfet_w: float
+    nfet_l: float
+    pfet_w: float
+    pfet_l: float
+
+
+@dataclass(frozen=True)
+class Driver:
+    pfet_w: float
+    pfet_l: float
+    nfet_w: float
+    nfet_l: float
+
+
+@dataclass(frozen=True)
 class Sizes:
     main: Mos
     cascode: Mos
@@ -51,6 +109,10 @@ class Sizes:
     vc: float
     iref_ua: float
     source: str
+    bias_branch: BiasBranch
+    filter: Filter
+    logic: Logic
+    driver: Driver
 
 
 def _field(table, section, key, path):
@@ -80,18 +142,95 @@ def _count(table, section, key, path, even=False):
     return int(value)
 
 
-def _mos(table, section, path, even):
-    w = _positive(table, section, "w", path)
-    l = _positive(table, section, "l", path)
-    fingers = _count(table, section, "fingers", path, even=even)
+def _gate(table, section, w_key, l_key, device, path):
+    """Width per finger and length of an nfet_01v8 or pfet_01v8, within the kit's bins"""
+    w = _positive(table, section, w_key, path)
+    l = _positive(table, section, l_key, path)
+    model = f"{device}_01v8"
     if w < NFET_W_MIN:
-        raise SizesError(f"{path}: field {section}.w = {w} um is below the {NFET_W_MIN} um minimum of nfet_01v8")
+        raise SizesError(f"{path}: field {section}.{w_key} = {w} um is below the {NFET_W_MIN} um minimum of {model}")
     if l < NFET_L_MIN:
-        raise SizesError(f"{path}: field {section}.l = {l} um is below the {NFET_L_MIN} um minimum of nfet_01v8")
+        raise SizesError(f"{path}: field {section}.{l_key} = {l} um is below the {NFET_L_MIN} um minimum of {model}")
     if l > NFET_L_MAX:
-        raise SizesError(f"{path}: field {section}.l = {l} um is beyond {NFET_L_MAX} um, where the nfet_01v8 bins end; "
-                         "split a longer device in series")
+        raise SizesError(f"{path}: field {section}.{l_key} = {l} um is beyond {NFET_L_MAX} um, where the {model} bins "
+                         "end; split a longer device in series")
+    if l > NARROW_L_MAX and w < NARROW_W:
+        raise SizesError(f"{path}: field {section}.{l_key} = {l} um is beyond {NARROW_L_MAX} um at {section}.{w_key} = "
+                         f"{w} um, below {NARROW_W} um; the kit's ss models of {model} fail at W = 0.42 um, "
+                         f"L = 20 um, so widen the device to {NARROW_W} um or shorten it to {NARROW_L_MAX} um")
+    return w, l
+
+
+def _mos(table, section, path, even):
+    w, l = _gate(table, section, "w", "l", "nfet", path)
+    fingers = _count(table, section, "fingers", path, even=even)
     return Mos(w, l, fingers)
+
+
+def _segment_l(table, section, key, path):
+    value = _positive(table, section, key, path)
+    if value < SEGMENT_L_MIN:
+        raise SizesError(f"{path}: field {section}.{key} = {value} um is below the {SEGMENT_L_MIN} um minimum")
+    return value
+
+
+def _mim_side(table, section, key, path):
+    value = _positive(table, section, key, path)
+    if value < MIM_SIDE_MIN:
+        raise SizesError(f"{path}: field {section}.{key} = {value} um is below the {MIM_SIDE_MIN} um minimum "
+                         "of cap_mim_m3_1")
+    return value
+
+
+# BLOCK SECTIONS
+def _bias_branch(table, path):
+    section = "bias_branch"
+    replica_fingers = _count(table, section, "replica_fingers", path)
+    replica_segments = _count(table, section, "replica_segments", path)
+    extra_segments = _count(table, section, "extra_segments", path)
+    extra_segment_l = _segment_l(table, section, "extra_segment_l", path)
+    mirror_w, mirror_l = _gate(table, section, "mirror_w", "mirror_l", "pfet", path)
+    mirror_in = _count(table, section, "mirror_in_fingers", path)
+    mirror_out = _count(table, section, "mirror_out_fingers", path)
+    return BiasBranch(replica_fingers, replica_segments, extra_segments, extra_segment_l, mirror_w, mirror_l,
+                      mirror_in, mirror_out)
+
+
+def _filter(table, path):
+    section = "filter"
+    tap = _gate(table, section, "tap_w", "tap_l", "pfet", path)
+    sink_diode = _gate(table, section, "sink_diode_w", "sink_diode_l", "nfet", path)
+    sink_diode_fingers = _count(table, section, "sink_diode_fingers", path)
+    sink = _gate(table, section, "sink_w", "sink_l", "nfet", path)
+    replica = _gate(table, section, "replica_w", "replica_l", "pfet", path)
+    replica_fingers = _count(table, section, "replica_fingers", path)
+    element = _gate(table, section, "element_w", "element_l", "pfet", path)
+    elements = _count(table, section, "elements", path)
+    switch = _gate(table, section, "switch_w", "switch_l", "pfet", path)
+    switch_fingers = _count(table, section, "switch_fingers", path)
+    capacitor_w = _mim_side(table, section, "capacitor_w", path)
+    capacitor_l = _mim_side(table, section, "capacitor_l", path)
+    capacitors = _count(table, section, "capacitors", path)
+    return Filter(*tap, *sink_diode, sink_diode_fingers, *sink, *replica, replica_fingers, *element, elements,
+                  *switch, switch_fingers, capacitor_w, capacitor_l, capacitors)
+
+
+def _logic(table, path):
+    nfet = _gate(table, "logic", "nfet_w", "nfet_l", "nfet", path)
+    pfet = _gate(table, "logic", "pfet_w", "pfet_l", "pfet", path)
+    return Logic(*nfet, *pfet)
+
+
+def _driver(table, path):
+    pfet = _gate(table, "driver", "pfet_w", "pfet_l", "pfet", path)
+    nfet = _gate(table, "driver", "nfet_w", "nfet_l", "nfet", path)
+    return Driver(*pfet, *nfet)
+
+
+def block_sections(table, path="sizes.toml"):
+    """Sizes of the parts of ambient_dac outside dac_core, keyed as the Sizes fields"""
+    readers = {"bias_branch": _bias_branch, "filter": _filter, "logic": _logic, "driver": _driver}
+    return {section: readers[section](table, path) for section in BLOCK_SECTIONS}
 
 
 def parse(table, path="sizes.toml"):
@@ -101,9 +240,7 @@ def parse(table, path="sizes.toml"):
     w = _positive(table, "resistor", "w", path)
     if not any(abs(w - allowed) < 1e-9 for allowed in RES_HIGH_PO_WIDTHS):
         raise SizesError(f"{path}: field resistor.w = {w} um is not one of the res_high_po widths {RES_HIGH_PO_WIDTHS}")
-    segment_l = _positive(table, "resistor", "segment_l", path)
-    if segment_l < 0.5:
-        raise SizesError(f"{path}: field resistor.segment_l = {segment_l} um is below the 0.5 um minimum")
+    segment_l = _segment_l(table, "resistor", "segment_l", path)
     segments = _count(table, "resistor", "segments", path, even=True)
     if segments % 4:
         raise SizesError(f"{path}: field resistor.segments = {segments} must be a multiple of 4, "
@@ -112,7 +249,7 @@ def parse(table, path="sizes.toml"):
 
     vc = _positive(table, "bias", "vc", path)
     iref = _positive(table, "bias", "iref_ua", path)
-    return Sizes(main, cascode, resistor, vc, iref, str(path))
+    return Sizes(main, cascode, resistor, vc, iref, str(path), **block_sections(table, path))
 
 
 def load(path):

@@ -16,3 +16,53 @@ segments = 8
 [bias]
 vc = 0.8
 iref_ua = 1.0
+
+# CHOSEN IN TRIAL RUNS OF THE WHOLE BLOCK, NOT SIZED BY THE SEARCH YET
+# Replicas of a unit on the main device's width and length and the core's resistor segment,
+# the pfet_01v8 mirror between them, and the extra res_high_po under the VC diode
+[bias_branch]
+replica_fingers = 2
+replica_segments = 32
+extra_segments = 20
+extra_segment_l = 20      # um
+mirror_w = 2              # per finger, um
+mirror_l = 2              # um
+mirror_in_fingers = 10
+mirror_out_fingers = 9
+
+# Tap and nfet_01v8 sink that bias the pseudo-resistor of the VGF filter, its replica and elements,
+# the FAST_START switch and the cap_mim_m3_1 capacitors
+[filter]
+tap_w = 0.42              # um
+tap_l = 15                # um
+sink_diode_w = 16.8       # per finger, um
+sink_diode_l = 4          # um
+sink_diode_fingers = 1
+sink_w = 0.42             # um
+sink_l = 18               # um
+replica_w = 5             # per finger, um
+replica_l = 1             # um
+replica_fingers = 4
+element_w = 0.42          # um
+element_l = 15            # um
+elements = 2
+switch_w = 4              # per finger, um
+switch_l = 0.5            # um
+switch_fingers = 1
+capacitor_w = 50          # um
+capacitor_l = 50          # um
+capacitors = 1
+
+# Decoder gates and the FAST_START inverter
+[logic]
+nfet_w = 0.42             # um
+nfet_l = 0.15             # um
+pfet_w = 0.84             # um
+pfet_l = 0.15             # um
+
+# The fourteen cascode-gate drivers on VC
+[driver]
+pfet_w = 1                # um
+pfet_l = 0.15             # um
+nfet_w = 0.42             # um
+nfet_l = 2                # um

@@ -192,6 +192,7 @@ def checked(sizes):
     """Sizes made by the sizer pass the checks of a sizes.toml that the layout writer loads"""
     table = {"main": vars(sizes.main), "cascode": vars(sizes.cascode), "resistor": vars(sizes.resistor),
              "bias": {"vc": sizes.vc, "iref_ua": sizes.iref_ua}}
+    table.update({section: vars(getattr(sizes, section)) for section in sizes_module.BLOCK_SECTIONS})
     try:
         return sizes_module.parse(table, sizes.source)
     except sizes_module.SizesError as error:

@@ -8,7 +8,7 @@ from pathlib import Path
 import random
 
 from .. import sizes as sizes_module
-from ..sizes import Mos, Resistor, Sizes, SizesError
+from ..sizes import BLOCK_SECTIONS, Mos, Resistor, Sizes, SizesError
 from ..tools import ToolError, staged
 from . import build, estimate
 
@@ -76,7 +76,10 @@ def toml_text(sizes):
     return (f"[main]\nw = {main.w!r}\nl = {main.l!r}\nfingers = {main.fingers}\n\n"
             f"[cascode]\nw = {cascode.w!r}\nl = {cascode.l!r}\nfingers = {cascode.fingers}\n\n"
             f"[resistor]\nw = {resistor.w!r}\nsegment_l = {resistor.segment_l!r}\nsegments = {resistor.segments}\n\n"
-            f"[bias]\nvc = {sizes.vc!r}\niref_ua = {sizes.iref_ua!r}\n")
+            f"[bias]\nvc = {sizes.vc!r}\niref_ua = {sizes.iref_ua!r}\n"
+            + "".join(f"\n[{section}]\n" + "".join(f"{key} = {value!r}\n"
+                                                   for key, value in vars(getattr(sizes, section)).items())
+                      for section in BLOCK_SECTIONS))
 
 
 @dataclass

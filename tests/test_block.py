@@ -1,0 +1,323 @@
+from collections import defaultdict
+import dataclasses
+from pathlib import Path
+import re
+import tomllib
+
+import pytest
+
+from orgel_sizer import block, cli, core, schematic
+from orgel_sizer.sizes import SizesError, block_sections, load, parse, resistor_cell
+from orgel_sizer.tools import ToolError, pdk_root
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "design/ambient_dac/sizes.toml"
+DESIGN = ROOT / "design/ambient_dac"
+CASES = ROOT / "tests/cases"
+CELL_FILES = ("dac_core.sch", "dac_core.sym", "ambient_dac.sch", "ambient_dac.sym")
+
+
+def kit_pins(symbol):
+    """Pin names of a kit symbol in the order xschem lists them in @pinlist"""
+    text = (pdk_root() / "libs.tech/xschem" / symbol).read_text()
+    return [name.lower() for name in re.findall(r"^B 5 .*\{name=(\w+)", text, flags=re.M)]
+
+
+def cards(text):
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def subckt(text, cell):
+    """Ports of .subckt cell and the fields of each of its instance cards, by instance name"""
+    ports, instances, inside = None, {}, False
+    for card in cards(text):
+        fields = card.split()
+        if fields[0].lower() == ".subckt" and fields[1] == cell:
+            ports, inside = fields[2:], True
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            instances[fields[0]] = fields[1:]
+    return ports, instances
+
+
+def build(out):
+    schematic.build(SIZES, out / "dac_core.sch", out / "dac_core.spice", out / "ambient_dac.sch",
+                    out / "ambient_dac.spice")
+    return (out / "ambient_dac.spice").read_text()
+
+
+# NETLIST
+def test_netlist_matches_block(tmp_path, scratch):
+    netlist = build(tmp_path)
+    ports, instances = subckt(netlist, "ambient_dac")
+    assert ports == list(block.PORTS)
+
+    devices = block.devices(load(SIZES))
+    assert sorted(instances) == sorted("X" + device.name for device in devices)
+    pins = {kind: kit_pins(f"sky130_fd_pr/{kind}_01v8.sym") for kind in ("nfet", "pfet")}
+    for device in devices:
+        fields = instances["X" + device.name]
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        assert params.get("m", "1") == "1"
+        if device.kind in pins:
+            assert fields[:4] == [device.pins[pin] for pin in pins[device.kind]]
+            assert fields[4] == f"sky130_fd_pr__{device.kind}_01v8"
+            assert float(params["W"]) == pytest.approx(device.params["w"])
+            assert float(params["L"]) == pytest.approx(device.params["l"])
+            assert int(params["nf"]) == device.params["nf"]
+        elif device.kind == "res":
+            cell = resistor_cell(device.params["w"])
+            assert fields[:3] == [device.pins[pin] for pin in kit_pins(f"sky130_fd_pr/{cell}.sym")]
+            assert fields[3] == "sky130_fd_pr__" + cell
+            assert float(params["L"]) == pytest.approx(device.params["l"])
+        elif device.kind == "cap":
+            assert fields[:2] == [device.pins[pin] for pin in kit_pins("sky130_fd_pr/cap_mim_m3_1.sym")]
+            assert fields[2] == "sky130_fd_pr__cap_mim_m3_1"
+            assert float(params["W"]) == pytest.approx(device.params["w"])
+            assert float(params["L"]) == pytest.approx(device.params["l"])
+            assert params["MF"] == "1"
+        else:
+            assert fields == [device.pins[port] for port in core.PORTS] + [core.CELL]
+
+    ports, instances = subckt(netlist, "dac_core")
+    assert ports == list(core.PORTS)
+    assert sorted(instances) == sorted("X" + device.name for device in core.devices(load(SIZES)))
+    assert str(scratch) not in netlist and "orgel-schematic." not in netlist
+    assert list(scratch.iterdir()) == []
+
+
+def test_core_and_filter_nets():
+    devices = {device.name: device for device in block.devices(load(SIZES))}
+    nets = devices[block.CORE].pins
+    assert (nets["REF"], nets["DUMP"], nets["OUT"], nets["VGF"], nets["VC"]) == ("IREF", "VDD", "OUT", "VGF", "VC")
+    assert devices["CF0"].pins == {"c0": "VGF", "c1": "VSS"}
+    drivers = [device for device in devices.values() if device.name.startswith("DO") and device.kind == "pfet"]
+    assert len(drivers) == 14 and all(device.pins["s"] == device.pins["b"] == "VC" for device in drivers)
+
+
+def test_counts_follow_the_sizes():
+    sizes = load(SIZES)
+    sizes = dataclasses.replace(sizes, filter=dataclasses.replace(sizes.filter, elements=3, capacitors=2),
+                                bias_branch=dataclasses.replace(sizes.bias_branch, extra_segments=5))
+    devices = {device.name: device for device in block.devices(sizes)}
+    chain = [devices[f"MPE{i}"].pins for i in range(3)]
+    assert [(pins["s"], pins["d"]) for pins in chain] == [("IREF", "FE1"), ("FE1", "FE2"), ("FE2", "VGF")]
+    assert "MPE3" not in devices and {"CF0", "CF1"} <= set(devices) and "CF2" not in devices
+    extra = [devices[f"RX_{i}"].pins for i in range(5)]
+    assert extra[0]["m"] == "DV" and extra[-1]["p"] == "CX" and "RX_5" not in devices
+    assert all(lower["p"] == upper["m"] for lower, upper in zip(extra, extra[1:]))
+
+
+def test_symbol_in_a_testbench(tmp_path, scratch):
+    """The committed symbols and schematics, with an instance of ambient_dac.sym whose pins carry their own nets"""
+    files = {name: (DESIGN / name).read_text() for name in CELL_FILES}
+    pins = [(name, (float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2) for x1, y1, x2, y2, name in
+            re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", files["ambient_dac.sym"], flags=re.M)]
+    nets = {port: f"TB_{port}" for port in block.PORTS}
+    lines = ["v {xschem version=3.4.7 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             "C {ambient_dac.sym} 0 0 0 0 {name=DAC spiceprefix=X}"]
+    # Input pins drive the bench's input nets, so that xschem finds no undriven node
+    for index, (port, x, y) in enumerate(pins):
+        end = x - 40 if x < 0 else x + 40
+        label = "devices/ipin.sym" if port in block.INPUTS else "devices/lab_pin.sym"
+        lines.append(f"N {min(x, end):g} {y:g} {max(x, end):g} {y:g} {{lab={nets[port]}}}")
+        lines.append(f"C {{{label}}} {end:g} {y:g} 0 {int(x > 0)} {{name=l{index + 1} lab={nets[port]}}}")
+    bench = tmp_path / "bench.sch"
+    bench.write_text("\n".join(lines) + "\n")
+    files["bench.sch"] = bench.read_text()
+
+    sizes = load(SIZES)
+    expected = {block.CELL: (block.PORTS, [device.name for device in block.devices(sizes)]),
+                core.CELL: (core.PORTS, [device.name for device in core.devices(sizes)])}
+    netlist = schematic.run_xschem(files, "bench", expected, subckt=False)
+    lines = [card.split() for card in cards(netlist) if card.split()[0] == "XDAC"]
+    assert lines == [["XDAC"] + [nets[port] for port in block.PORTS] + ["ambient_dac"]]
+    assert subckt(netlist, "ambient_dac")[0] == list(block.PORTS)
+    assert subckt(netlist, "dac_core")[0] == list(core.PORTS)
+    assert list(scratch.iterdir()) == []
+
+
+# BAD SIZES
+@pytest.mark.parametrize("case, field", [("sizes_block_missing_field.toml", "filter.element_l"),
+                                         ("sizes_block_negative_width.toml", "driver.nfet_w"),
+                                         ("sizes_block_narrow_long_pfet.toml", "filter.tap_l")])
+def test_bad_block_sizes_leave_nothing(tmp_path, scratch, case, field):
+    out = tmp_path / "out"
+    with pytest.raises(SizesError, match=re.escape(f"field {field}")):
+        schematic.build(CASES / case, out / "dac_core.sch", out / "dac_core.spice", out / "ambient_dac.sch",
+                        out / "ambient_dac.spice")
+    assert not out.exists()
+    assert list(scratch.iterdir()) == []
+
+
+def test_narrow_long_device_names_the_models():
+    with pytest.raises(SizesError, match="ss models of pfet_01v8 fail"):
+        load(CASES / "sizes_block_narrow_long_pfet.toml")
+
+
+def edited(section, **values):
+    table = tomllib.loads(SIZES.read_text())
+    table[section].update(values)
+    return table
+
+
+@pytest.mark.parametrize("section, values", [
+    ("filter", {"tap_w": 0.42, "tap_l": 18.0}),
+    ("filter", {"sink_w": 0.42, "sink_l": 18.0}),
+    ("filter", {"element_w": 0.5, "element_l": 20.0}),
+    ("logic", {"nfet_w": 0.42, "nfet_l": 0.15}),
+    ("bias_branch", {"mirror_l": 20.0, "extra_segment_l": 0.5}),
+    ("filter", {"capacitor_w": 2.0, "capacitor_l": 2.0}),
+])
+def test_limits_themselves_pass(section, values):
+    parse(edited(section, **values))
+
+
+@pytest.mark.parametrize("section, values, field, reason", [
+    ("filter", {"tap_w": 0.42, "tap_l": 18.01}, "filter.tap_l", "ss models of pfet_01v8"),
+    ("filter", {"sink_w": 0.42, "sink_l": 18.01}, "filter.sink_l", "ss models of nfet_01v8"),
+    ("filter", {"element_w": 0.49, "element_l": 20.0}, "filter.element_l", "below 0.5 um"),
+    ("logic", {"nfet_w": 0.41}, "logic.nfet_w", "0.42 um minimum of nfet_01v8"),
+    ("driver", {"pfet_l": 0.149}, "driver.pfet_l", "0.15 um minimum of pfet_01v8"),
+    ("bias_branch", {"mirror_l": 20.01}, "bias_branch.mirror_l", "pfet_01v8 bins end"),
+    ("bias_branch", {"extra_segment_l": 0.49}, "bias_branch.extra_segment_l", "0.5 um minimum"),
+    ("filter", {"capacitor_l": 1.99}, "filter.capacitor_l", "minimum of cap_mim_m3_1"),
+    ("filter", {"elements": 0}, "filter.elements", "whole number"),
+    ("filter", {"capacitors": 1.5}, "filter.capacitors", "whole number"),
+    ("bias_branch", {"replica_segments": "32"}, "bias_branch.replica_segments", "must be a number"),
+])
+def test_past_a_limit_fails(section, values, field, reason):
+    with pytest.raises(SizesError, match=re.escape(f"field {field}") + ".*" + re.escape(reason)):
+        parse(edited(section, **values))
+
+
+def test_missing_section_fails():
+    table = tomllib.loads(SIZES.read_text())
+    del table["logic"]
+    with pytest.raises(SizesError, match=re.escape("section [logic] is missing")):
+        parse(table)
+
+
+def test_committed_sizes_hold_the_hand_sizes():
+    sizes = load(SIZES)
+    for section, parsed in block_sections(block.HAND_SIZES).items():
+        assert getattr(sizes, section) == parsed
+
+
+# NETLIST CHECKS
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r"^C \{\S+\} [^\n]*\{name=MPS [^\n]*\n", "", text, flags=re.M), "ambient_dac lacks MPS"),
+    (lambda text: text.replace("lab=IREF}", "lab=SWAP}").replace("lab=OUT}", "lab=IREF}").replace("lab=SWAP}",
+                                                                                                  "lab=OUT}"),
+     "has ports OUT IREF"),
+    (lambda text: text.replace("{dac_core.sym}", "{dac_kore.sym}"), "did not find the symbols dac_kore.sym"),
+])
+def test_bad_block_netlist_fails(tmp_path, scratch, monkeypatch, change, message):
+    real = schematic.render_block
+    monkeypatch.setattr(schematic, "render_block", lambda sizes, source: change(real(sizes, source)))
+    with pytest.raises(ToolError, match=re.escape(message)):
+        build(tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_writes_both_cells_beside_its_outputs(tmp_path, scratch):
+    assert cli.main(["schematic", "--sizes", str(SIZES), "--out", str(tmp_path / "design/dac_core.sch"),
+                     "--netlist", str(tmp_path / "netlist/dac_core.spice")]) == 0
+    assert sorted(path.name for path in (tmp_path / "design").iterdir()) == sorted(CELL_FILES)
+    assert sorted(path.name for path in (tmp_path / "netlist").iterdir()) == ["ambient_dac.spice", "dac_core.spice"]
+
+
+def test_block_beside_another_folder_fails(tmp_path, scratch):
+    with pytest.raises(ToolError, match="share one folder"):
+        schematic.build(SIZES, tmp_path / "core/dac_core.sch", tmp_path / "dac_core.spice",
+                        tmp_path / "block/ambient_dac.sch", tmp_path / "ambient_dac.spice")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["scratch"]
+
+
+# DECODER
+RAILS = {"VDD": 1, "VSS": 0, "VC": 1}
+
+
+def settle(devices, inputs):
+    """Level of each net through the conducting switches (an nfet at gate 1, a pfet at gate 0), and the devices
+    that join two fixed nets of unequal level. A net with no path to a fixed net, or with paths to both levels,
+    has None."""
+    fixed = dict(RAILS, **inputs)
+    mos = [device for device in devices if device.kind in ("nfet", "pfet")]
+    levels = dict(fixed)
+    for _ in range(len(mos) + 1):
+        parent = {}
+
+        def root(net):
+            parent.setdefault(net, net)
+            while parent[net] != net:
+                net = parent[net]
+            return net
+
+        conducting = [device for device in mos
+                      if levels.get(device.pins["g"]) == (1 if device.kind == "nfet" else 0)]
+        for device in conducting:
+            d, s = device.pins["d"], device.pins["s"]
+            if d not in fixed and s not in fixed:
+                parent[root(d)] = root(s)
+        drives, shorts = defaultdict(set), []
+        for device in conducting:
+            d, s = device.pins["d"], device.pins["s"]
+            if d in fixed and s in fixed:
+                if fixed[d] != fixed[s]:
+                    shorts.append(device.name)
+            elif d in fixed or s in fixed:
+                source, other = (d, s) if d in fixed else (s, d)
+                drives[root(other)].add(fixed[source])
+        found = dict(fixed)
+        for device in mos:
+            for net in (device.pins["d"], device.pins["s"], device.pins["g"]):
+                if net not in fixed:
+                    driven = drives.get(root(net), set())
+                    found[net] = next(iter(driven)) if len(driven) == 1 else None
+        if found == levels:
+            return levels, shorts
+        levels = found
+    raise AssertionError("the switches did not settle")
+
+
+def decoder_misses(devices):
+    misses = []
+    for code in range(block.CODES):
+        levels, shorts = settle(devices, {bit: (code >> index) & 1 for index, bit in enumerate(block.BITS)})
+        misses += [f"code {code}: {name} joins two fixed levels" for name in shorts]
+        for k in range(1, core.UNITS):
+            high = int(code >= k)
+            for net, wanted in ((f"T{k}", high), (f"NT{k}", 1 - high), (f"ON{k}", high), (f"OFF{k}", 1 - high)):
+                if levels.get(net) != wanted:
+                    misses.append(f"code {code}: {net} = {levels.get(net)}, not {wanted}")
+    return misses
+
+
+def test_decoder_gives_the_thermometer_code():
+    assert decoder_misses(block.devices(load(SIZES))) == []
+
+
+def replanted(devices, name, gate):
+    return [dataclasses.replace(device, pins={**device.pins, "g": gate}) if device.name == name else device
+            for device in devices]
+
+
+@pytest.mark.parametrize("name, gate", [("G3N2", "B1"), ("G1P1", "B0"), ("G7N1", "B0"), ("DOFF4N", "NT4")])
+def test_wrong_gate_input_is_caught(name, gate):
+    devices = block.devices(load(SIZES))
+    assert any(device.name == name and device.pins["g"] != gate for device in devices)
+    assert decoder_misses(replanted(devices, name, gate)) != []
+
+
+def test_missing_pull_down_is_caught():
+    devices = [device for device in block.devices(load(SIZES)) if device.name != "G4N"]
+    misses = decoder_misses(devices)
+    assert misses and all("None" in miss for miss in misses)

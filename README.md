@@ -6,7 +6,10 @@ ambient-light cancellation DAC of a PPG read channel, which sinks (code + 1) x 1
 
 The project now holds `dac_core`: the eight steered units and the reference branch of that DAC, written
 from `design/ambient_dac/sizes.toml` into an xschem schematic and a layout (Magic draws the devices,
-klayout.db places and wires them). The sizer characterises the kit in ngspice (gm/ID tables, Pelgrom models,
+klayout.db places and wires them). The whole block, `ambient_dac`, is held as an xschem schematic and symbol
+around dac_core: the thermometer decoder, the fourteen cascode-gate drivers, the VC branch and the VGF filter
+with its fast-start switch. The sizes of these parts were chosen in trial runs of the block and sit in their own
+sections of sizes.toml; the search does not size them yet. The sizer characterises the kit in ngspice (gm/ID tables, Pelgrom models,
 noise fits and resistor runs, described in `doc/characterisation.rst`), sizes the units, cascodes, degeneration
 and cascode bias from `specs/ambient_dac.toml`, and holds every prediction against ngspice
 (`doc/sizing.rst`).
@@ -48,8 +51,11 @@ ratio of that figure to the search's wall time, and prints how closely the table
 follow ngspice. The tables are read through `orgel_sizer.table.Tables`, which interpolates at any point inside them and refuses one
 outside with the name of the axis.
 
-Other targets: `make` builds `build/netlist/dac_core.spice` and `build/gds/dac_core.gds` (with
-`build/gds/dac_core.area.json`, the area of the cell by part and its fill), and `make lock` copies
+Other targets: `make` builds `build/netlist/dac_core.spice`, `build/netlist/ambient_dac.spice` and
+`build/gds/dac_core.gds` (with `build/gds/dac_core.area.json`, the area of the cell by part and its fill).
+`orgel-sizer schematic` writes both schematics and their symbols into `design/ambient_dac` and netlists both
+with xschem in batch. Note that ambient_dac.sch finds dac_core.sym in the folder xschem is started from, so
+open it from `design/ambient_dac`. `make lock` copies
 the locked specification from the shared folder. Three runs measure dac_core on its own:
 
 | Target | What it prints |
@@ -99,7 +105,7 @@ The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`). Simulations load
 |---|---|
 | src/orgel_sizer/ | the tool: characterisation and fits, table reader, specification and sizes readers, unit model, search, verify, schematic writer, layout writer, checks |
 | specs/ | ambient_dac.toml, the sizer's input |
-| design/ambient_dac/ | sizes.toml written by the sizer, with its predictions, and the generated xschem schematic |
+| design/ambient_dac/ | sizes.toml written by the sizer, with its predictions, and the generated xschem schematics and symbols of dac_core and ambient_dac |
 | signoff/ | ambient_dac.toml, the locked ambient_dac.limits.toml, pending |
 | doc/ | design notes (the area estimate among them), the design review table, and the generated plots in doc/figures |
 | tests/ | pytest; tests/cases/ holds inputs we write, tests/faults/ the deliberate-bug patches |
