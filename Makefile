@@ -104,7 +104,7 @@ SAMPLES ?= 200
 SEED ?= 1
 JOBS ?= 2
 
-mc: $(VENV)/installed
+mc: build/netlist/dac_core.spice build/netlist/ambient_dac.spice
 	$(SIZER) mc --samples $(SAMPLES) --seed $(SEED) --jobs $(JOBS)
 
 lock:

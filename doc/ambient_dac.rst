@@ -95,3 +95,110 @@ junction on VGF faces a rail.
 
 Sizes
 =====
+
+dac_core keeps the sizes that ``orgel-sizer size`` chose (main device 4 x 14/8 um, cascodes 2 x 4/1 um, 16
+segments of 10 um of res_high_po_0p35), as described in "Sizing the dac_core units". The search does not size the
+other parts yet. Their values sit in the sections bias_branch, filter, logic and driver of sizes.toml, which
+``orgel-sizer size`` writes from one table in the tool (``block.HAND_SIZES``). They were chosen in trial runs of
+the whole block at all five corners and three temperatures, described below. The two replicas take the main
+device's finger and the core's resistor segment, and the VC diode takes the cascode's size, so they follow the
+search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Part
+     - Devices
+     - Size
+   * - VC branch replicas (2)
+     - nfet_01v8, res_high_po_0p35
+     - 2 x 14/8 um on 32 segments of 10 um each
+   * - PMOS mirror
+     - pfet_01v8
+     - 10 and 9 fingers of 2/4 um
+   * - VC diode
+     - nfet_01v8
+     - 2 x 4/1 um, as the unit cascode
+   * - Extra resistor under the VC diode
+     - res_high_po_0p35
+     - 20 segments of 20 um
+   * - VC capacitors (2)
+     - nfet_01v8
+     - 25/20 um each
+   * - Filter tap and NMOS mirror
+     - pfet_01v8, nfet_01v8
+     - tap 1/16 um, mirror 8 x 10/4 um into 1/16 um
+   * - Filter replica
+     - pfet_01v8
+     - 16 x 10/4 um
+   * - Filter elements (16 in series)
+     - pfet_01v8
+     - 1/4 um each
+   * - FAST_START switch
+     - pfet_01v8
+     - 2/0.15 um
+   * - Filter capacitors (4)
+     - cap_mim_m3_1
+     - 25 x 25 um each
+   * - Decoder gates, FAST_START inverter
+     - nfet_01v8, pfet_01v8
+     - nfet 0.42/0.15 um, pfet 0.84/0.15 um
+   * - Cascode-gate drivers (14)
+     - pfet_01v8, nfet_01v8
+     - pfet 1/0.15 um, nfet 0.42/2 um
+
+The sizes reader refuses an nfet or pfet longer than 18 um below 0.5 um of width, because the ss models of both
+stop in BSIM4's parameter check at 0.42/20 um. A MIM capacitor is kept at most 30 um on a side, the largest that
+Magic's generator draws as one device, and more capacitance is drawn as more capacitors.
+
+
+Trial runs of the block
+=======================
+
+The parts outside dac_core were chosen in ngspice runs of a hand-written netlist of the block at tt, ss (high
+passives, 1.71 V), ff (low passives, 1.89 V), sf and fs, each at -20, 27 and 85 C, with the sized dac_core
+netlist. The generated schematic netlist equals that trial netlist device for device, and the sign-off run below
+reproduces the trial's compliance figures to four digits.
+
+VC branch
+---------
+
+With 16, 20 and 24 segments of extra resistor the worst compliance change over the 15 points was 0.696 %,
+0.675 % and 0.698 %, each at ss and 85 C, so we took 20. They put VC between 0.885 V (ff, 85 C) and 1.050 V
+(ss, -20 C), with the main device's drain at 0.28 V to 0.29 V when OUT is at 0.3 V. That VC lies below the window of 1.06 V to 1.15 V
+that the sizer reports for dac_core, because the sizer's window holds one fixed VC for every point, while the
+replica moves VC with corner and temperature as the units move.
+
+A first transient of a full-scale step (code 0 to 7, 1 ns edges, OUT held at 0.9 V by a source, method=gear, ss
+and -20 C) showed VC falling from 1.05 V to 0.71 V without the VC capacitors, because the seven output cascode
+gates that turn on take about 0.5 pC from VC, which the 0.45 uA diode current replaces only after about a
+microsecond. The main devices then left saturation and VGF dipped by 114 mV for about a microsecond. With the two
+nfet capacitors (about 8 pF) VC fell by 24 mV and VGF by 1.8 mV, and I(OUT) stayed above its value at
+29 us less 0.5 LSB from 6 ns after the edge on. The same step with the drivers' PMOS wells on VDD instead of VC (finding 4) and no VC capacitors needed
+2.3 us against 0.58 us. This was a first look and is not the settling bench, which the next part of the block
+adds.
+
+Filter bias
+-----------
+
+In the trials the tap, the NMOS mirror and the replica carried 42 pA to 61 pA of bias at all 15 points, and the
+channel resistance of the sixteen elements at zero drain voltage (read from the elements' gds in an operating
+point) ran from 51 GOhm (fs, -20 C) to 186 GOhm (ss, 85 C). An earlier trial that paired a 0.42/15 um element
+with a 1 um long replica and a 0.42/15 um tap spanned 27 GOhm to 4.5 TOhm, because the threshold of a pfet
+depends on its length (and its width below a few um), so the element current is a fixed fraction of the replica
+current only when both have the same length. The gate VPB of the elements stays at least 45 mV above VSS (sf,
+-20 C), so the NMOS that sinks the replica's bias keeps its drain voltage. The switch, with FAST_START high, had
+an on-resistance of at most 1.13 MOhm (sf, -20 C).
+
+The filter's resistance and capacitance are not yet chosen for the noise and temperature-step rows. Those rows
+and their benches come with the next part of the block, and the values here are expected to change there.
+
+
+Rows at schematic level
+=======================
+
+Until the whole block is laid out, sign-off holds every row whose bench exists on the schematic netlist
+(build/netlist/ambient_dac.spice). The figures below are from ``signoff run signoff/ambient_dac.toml`` in CI on
+commit COMMIT, which printed them in build/signoff/ambient_dac/spec/table.md. Every bench uses gmin = 1e-15 S,
+which the configuration states in its [spice] options.

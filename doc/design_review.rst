@@ -7,10 +7,12 @@ the fix that the plan now carries, and the test or run that must show the fix wo
 that test or run exists in the project and passes.
 
 At present the project contains dac_core, which holds the eight steered units and the reference branch, the
-characterisation steps of the sizer (gm/ID tables, matching and noise fits, resistor runs), and the sizing and
-verification steps ("Sizing the dac_core units"), which now set the sizes of dac_core. The decoder, the cascode
-drivers, the gate-line filter, the FAST_START switch and the benches of the whole block are not built yet. Each
-row below says which test or run exists and which is still waiting.
+characterisation steps of the sizer (gm/ID tables, matching and noise fits, resistor runs), the sizing and
+verification steps ("Sizing the dac_core units"), which set the sizes of dac_core, and the schematic of the whole
+block ("The ambient DAC") with its decoder, cascode drivers, VC branch, gate-line filter and FAST_START switch.
+The whole block has its dc and compliance benches, held by sign-off on the schematic netlist. The settling,
+noise, temperature-step and power-up benches and the layout of the whole block are not built yet. Each row below
+says which test or run exists and which is still waiting.
 
 
 Findings of the first review
@@ -42,8 +44,10 @@ filter), at tt unless the row says otherwise.
        dump node. The supply-overhead stretch row is given up in exchange.
      - A code-step run of the whole DAC at schematic level that prints the shift of VGF (under 1 mV), and the
        settling bench judged against the DC current at the new code.
-     - Not built yet. The steering by two cascodes is already in dac_core, but the run needs the decoder, the
-       filter and the settling bench of the whole DAC.
+     - Partly built. A first transient of the whole block's schematic netlist (code 0 to 7, 1 ns edges, OUT held
+       by a source, ss and -20 C) dipped VGF by 114 mV for about a microsecond while VC sagged. With two nfet
+       capacitors on VC (about 8 pF) VGF moved by at most 1.8 mV ("The ambient DAC", section "Trial runs of the
+       block"). The settling bench, judged against the DC current at the new code, is not built yet.
    * - 2
      - The settling bench judges a step against its own last sample.
      - high
@@ -60,8 +64,11 @@ filter), at tt unless the row says otherwise.
        whenever Tk was high. Code 7 then sank 1 uA and code 0 sank 8 uA, a gain error of -87.5 %.
      - Tk drives the output cascode gate to VC and the dump cascode gate to VSS.
      - The dc bench on the schematic of the whole DAC, where code 7 must sink 8 uA.
-     - Not built yet. The decoder and the drivers do not exist, and dac_core takes ON1 to ON7 and OFF1 to OFF7 as
-       ports.
+     - Built. The driver of ONk inverts NTk and the driver of OFFk inverts Tk, both on VC. The dc bench on the
+       schematic netlist at tt and 27 C printed zero_scale_ua = 0.99999 (code 0) and full_scale_ua = 8 (code 7), and
+       the gain error held within 0.003 % at all 15 points. A pytest case evaluates the decoder and drivers at
+       switch level for all eight codes from the block's device list, and four copies with one gate input
+       swapped and one with a pull-down removed must fail it.
    * - 4
      - The driver PMOS is too weak at ss and -20 C.
      - medium
@@ -70,7 +77,10 @@ filter), at tt unless the row says otherwise.
      - Every driver PMOS is placed in an n-well of its own tied to VC and is sized at ss and -20 C. The same step
        then took 1.9 us.
      - The settling bench at ss and -20 C.
-     - Not built yet. It needs the drivers and the settling bench of the whole DAC.
+     - Partly built. Every driver PMOS of the block has its source and n-well on VC (pytest on the block's device
+       list). In a first transient at ss and -20 C (the run of finding 1, without the VC capacitors) a full-scale
+       step reached its final current less 0.5 LSB 0.58 us after the edge with the wells on VC and 2.3 us with
+       them on VDD. The settling bench at ss and -20 C is not built yet.
    * - 5
      - The settling bench measures integration artefacts and an unstable load.
      - medium
@@ -119,8 +129,15 @@ filter), at tt unless the row says otherwise.
        rail. R and C are chosen from the noise and leakage inequalities together, with R taken at 85 C. FAST_START
        bypasses the filter at power-up.
      - The dc bench at 85 C with the default gmin, and a power-up run with and without FAST_START.
-     - Not built yet. The filter and the FAST_START switch do not exist, and neither do the dc bench or the
-       power-up run.
+     - Partly built. The only diffusions on VGF are the last filter element and the FAST_START switch, both pfets
+       in the n-well on IREF, the reference gate. A pytest case checks this on the block's device list, and copies
+       with the switch as an nfet in the substrate or the element's well on VDD must fail it. The dc bench at 85 C
+       on the schematic netlist gave gain errors of +0.00054 % (tt), +0.00283 % (ff) and -0.00054 % (ss) with
+       the benches' gmin of 1e-15 S, and +0.00053 %, +0.00283 % and -0.00056 % with ngspice's default of 1e-12 S
+       (``signoff sim ... dc --schematic --samples 0 --at temp=85`` at each corner). A copy of the netlist whose
+       switch was an nfet with its drain on VGF read -14.1 % at 1e-15 S and -45.5 % at 1e-12 S at tt and 85 C.
+       The filter's R and C are not yet chosen from the noise and leakage inequalities, and the power-up run with
+       and without FAST_START is not built yet.
    * - 9
      - DNL does not catch the half-width MSB fault.
      - medium
@@ -191,7 +208,16 @@ a copy with only one of the four cuts under unit 3's output cascode left passed 
 cut check, so LVS alone would not have caught the single cut. The compact floorplan that followed keeps 2 x 2 on
 the drops to OUT and DUMP and draws two cuts, one above the other, on the narrow landings of the routed paths.
 
-Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist yet, and were not simulated.
+Case 2 on the whole block. Sign-off holds gain_error_mc on the schematic netlist in 40 samples (seeds 1 to 40 at
+tt, 27 C). The 40 gain errors ran from -0.363 % to +0.415 % with a mean of +0.037 % and a sigma of 0.215 %. The
+sizer predicted a unit spread of 0.273 %, so eight units over one plain reference unit spread by
+0.273 % x sqrt(1 + 1/8) = 0.290 %. The 40-sample sigma is 26 % below that, which is inside the spread of a sigma
+taken from 40 samples (about +/-22 % at two standard errors). ``make mc`` with 200 samples (seeds 101 to 300) gave a
+sigma of 0.279 % and a mean of +0.005 %, 4 % below the prediction, with the worst sample at -0.885 % (seed 141).
+
+Cases 3 and 4 concern FAST_START and the power-up bench. The switch exists in the whole block, and a trial
+operating point put its on-resistance at most at 1.13 MOhm (sf, -20 C). The power-up bench was not built, so
+neither case was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -217,9 +243,11 @@ Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist ye
        Add a bench that starts VGF at its value for another temperature and checks how the gain recovers.
      - The binding row temperature_step (gain within 3 % 60 s after a 20 K step, VGF starting at its value for
        the old temperature) at 5 corners and 3 temperatures.
-     - Not built yet. The filter and the tempstep bench do not exist. The row temperature_step is listed in
-       signoff/pending, and the rule that the filter must track temperature is in the pending row of the whole
-       DAC's schematic.
+     - Partly built. The filter element is a chain of sixteen 1/4 um pfets whose gate comes from a replica of
+       the same length on about 50 pA derived from IREF. In trial operating points its resistance ran from
+       51 GOhm to 186 GOhm over the 15 points, a factor of 3.6 where a fixed gate gives about 400 ("The ambient
+       DAC", section "Filter bias"). The tempstep bench does not exist, and the row temperature_step is listed in
+       signoff/pending.
    * - 2
      - Gain error leaves out mismatch.
      - high
@@ -233,8 +261,10 @@ Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist ye
        over one plain reference unit stays inside 3 % less the margin in all 40 samples with chance 0.99, which
        allows 0.617 %. The sized unit spreads 0.273 % (0.265 % in 200 units in ngspice), so the nine-part
        reference, needed above 0.8 %, is not drawn. ``make core-mismatch`` on the sized core gave a full-scale
-       sigma of 0.302 % and a worst sample of -0.858 % in 40. The dc bench and the whole block do not exist, so
-       gain_error_mc stays in signoff/pending.
+       sigma of 0.302 % and a worst sample of -0.858 % in 40. On the whole block's schematic netlist sign-off
+       holds gain_error_mc in its 40 samples (worst +0.415 %), and ``make mc`` read a sigma of 0.279 % in 200
+       (case 2 above). Only the extracted level stays in signoff/pending, because the whole block is not laid
+       out.
    * - 3
      - If OUT is low during FAST_START, the DAC starts about 3 LSB wrong and stays there.
      - high
@@ -245,8 +275,8 @@ Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist ye
        has left that range, and bench that order.
      - The binding row power_up, whose bench releases OUT to 0.9 V only at 0.2 ms and holds FAST_START until
        1.2 ms. The port table of the plan now states the order.
-     - Not built yet. FAST_START, the filter and the powerup bench do not exist. The row power_up is listed in
-       signoff/pending.
+     - Not built yet. FAST_START and its switch exist in the whole block, but the powerup bench does not, and
+       the row power_up is listed in signoff/pending.
    * - 4
      - No bench ever raises FAST_START, so a switch that is too weak or never closes passes sign-off.
      - high
@@ -256,8 +286,9 @@ Cases 3 and 4 concern FAST_START and the gate-line filter, which do not exist ye
      - A power-up bench at all 15 corner and temperature points that starts VGF at 0 V, holds FAST_START high for
        1 ms and requires the full scale within 3 % afterwards.
      - The binding row power_up at 5 corners and 3 temperatures, starting with VGF and OUT at 0 V.
-     - Not built yet. The switch of a few megaohms at ss and -20 C belongs to the whole block. The row power_up is
-       listed in signoff/pending.
+     - Partly built. The switch is a 2/0.15 um pfet in the IREF well, gated from an inverter of FAST_START on VDD,
+       and a trial operating point put its on-resistance at most at 1.13 MOhm (sf, -20 C). No bench raises
+       FAST_START yet, and the row power_up is listed in signoff/pending.
    * - 5
      - Each unit is limited to one via to OUT only so that a planted fault is caught.
      - high
@@ -357,8 +388,9 @@ branch of finding 20, which belongs to the whole block.
      - Verify's comparison of the narrowest sized device with its prediction.
      - Built. The narrowest sized device is the cascode (4 um fingers). Verify compares its VGS at tt, 27 C with a
        direct operating point of one unit: 0.6495 V predicted, 0.6505 V in ngspice. The unit current at the
-       predicted VGF read 1.001 uA. No device of the units is narrower than 4 um a finger; the filter element,
-       the VC replica and the drivers are not sized yet.
+       predicted VGF read 1.001 uA. No device of the units is narrower than 4 um a finger. The narrow devices of
+       the whole block (filter elements and replica, drivers, decoder) were sized in direct ngspice runs of the
+       block, not from the tables, and their currents were read from those operating points.
    * - 19
      - A pooled gamma understates the white noise.
      - medium
@@ -374,7 +406,9 @@ branch of finding 20, which belongs to the whole block.
      - VC from a replica of one unit that tracks corner and temperature.
      - The compliance bench of the whole block with its own VC branch at all 15 points, and the sizer's printed
        VC window.
-     - Partly built. The sizer prints the window of a fixed VC over the 15 points and takes its middle: 1.06 V to
-       1.15 V at the sized point, VC = 1.105 V. The extracted sized core reads at most 0.742 % (ss, 85 C) with VC
-       from a source. The replica branch and the whole block's compliance bench belong to the whole DAC, and
-       the compliance row stays in signoff/pending.
+     - Built on the schematic. VC comes from a replica branch (a half-scale replica unit on 9/10 of a mirrored
+       replica current, 20 segments of 20 um of extra res_high_po, and a copy of the unit cascode as the diode).
+       It put VC between 0.885 V (ff, 85 C) and 1.050 V (ss, -20 C), and the compliance bench of the whole block
+       read at most 0.679 % (ss, 85 C) over all 15 points on the schematic netlist, held by sign-off. The sizer's
+       window of a fixed VC (1.06 V to 1.15 V) does not apply to a VC that tracks the units. The extracted level
+       of the compliance row stays in signoff/pending until the whole block is laid out.

@@ -175,6 +175,8 @@ def edited(section, **values):
     ("logic", {"nfet_w": 0.42, "nfet_l": 0.15}),
     ("bias_branch", {"mirror_l": 20.0, "extra_segment_l": 0.5}),
     ("filter", {"capacitor_w": 2.0, "capacitor_l": 2.0}),
+    ("filter", {"capacitor_w": 30.0, "capacitor_l": 30.0}),
+    ("bias_branch", {"decoupling_w": 0.5, "decoupling_l": 20.0, "decouplings": 1}),
 ])
 def test_limits_themselves_pass(section, values):
     parse(edited(section, **values))
@@ -189,6 +191,9 @@ def test_limits_themselves_pass(section, values):
     ("bias_branch", {"mirror_l": 20.01}, "bias_branch.mirror_l", "pfet_01v8 bins end"),
     ("bias_branch", {"extra_segment_l": 0.49}, "bias_branch.extra_segment_l", "0.5 um minimum"),
     ("filter", {"capacitor_l": 1.99}, "filter.capacitor_l", "minimum of cap_mim_m3_1"),
+    ("filter", {"capacitor_w": 30.01}, "filter.capacitor_w", "draws as one cap_mim_m3_1"),
+    ("bias_branch", {"decoupling_l": 20.01}, "bias_branch.decoupling_l", "nfet_01v8 bins end"),
+    ("bias_branch", {"decouplings": 0}, "bias_branch.decouplings", "whole number"),
     ("filter", {"elements": 0}, "filter.elements", "whole number"),
     ("filter", {"capacitors": 1.5}, "filter.capacitors", "whole number"),
     ("bias_branch", {"replica_segments": "32"}, "bias_branch.replica_segments", "must be a number"),
@@ -321,3 +326,30 @@ def test_missing_pull_down_is_caught():
     devices = [device for device in block.devices(load(SIZES)) if device.name != "G4N"]
     misses = decoder_misses(devices)
     assert misses and all("None" in miss for miss in misses)
+
+
+# JUNCTIONS ON VGF
+def vgf_junction_misses(devices):
+    """Every diffusion on VGF must sit in the n-well of the reference gate, so that no junction on VGF faces a rail"""
+    misses = []
+    for device in devices:
+        if device.kind not in ("nfet", "pfet"):
+            continue
+        if "VGF" in (device.pins["d"], device.pins["s"]) and (device.kind, device.pins["b"]) != ("pfet", "IREF"):
+            misses.append(f"{device.name}: {device.kind} with a diffusion on VGF and its body on {device.pins['b']}")
+    return misses
+
+
+def test_every_diffusion_on_vgf_is_in_the_reference_well():
+    devices = block.devices(load(SIZES))
+    on_vgf = sorted(device.name for device in devices
+                    if device.kind in ("nfet", "pfet") and "VGF" in (device.pins["d"], device.pins["s"]))
+    assert on_vgf == ["MPE15", "MPS"]
+    assert vgf_junction_misses(devices) == []
+
+
+@pytest.mark.parametrize("name, kind, body", [("MPS", "nfet", "VSS"), ("MPE15", "pfet", "VDD")])
+def test_a_junction_on_vgf_facing_a_rail_is_caught(name, kind, body):
+    devices = [dataclasses.replace(device, kind=kind, pins={**device.pins, "b": body}) if device.name == name
+               else device for device in block.devices(load(SIZES))]
+    assert vgf_junction_misses(devices) == [f"{name}: {kind} with a diffusion on VGF and its body on {body}"]

@@ -15,13 +15,14 @@ CORE = "CORE"
 # Sizes chosen in trial runs of the whole block, which search.render writes into sizes.toml
 HAND_SIZES = {
     "bias_branch": {"replica_fingers": 2, "replica_segments": 32, "extra_segments": 20, "extra_segment_l": 20.0,
-                    "mirror_w": 2.0, "mirror_l": 2.0, "mirror_in_fingers": 10, "mirror_out_fingers": 9},
-    # The sink is 0.42 um / 18 um, not the trial's 20 um, because the ss models of nfet_01v8 fail beyond 18 um
-    # at this width.
-    "filter": {"tap_w": 0.42, "tap_l": 15.0, "sink_diode_w": 16.8, "sink_diode_l": 4.0, "sink_diode_fingers": 1,
-               "sink_w": 0.42, "sink_l": 18.0, "replica_w": 5.0, "replica_l": 1.0, "replica_fingers": 4,
-               "element_w": 0.42, "element_l": 15.0, "elements": 2, "switch_w": 4.0, "switch_l": 0.5,
-               "switch_fingers": 1, "capacitor_w": 50.0, "capacitor_l": 50.0, "capacitors": 1},
+                    "mirror_w": 2.0, "mirror_l": 4.0, "mirror_in_fingers": 10, "mirror_out_fingers": 9,
+                    "decoupling_w": 25.0, "decoupling_l": 20.0, "decouplings": 2},
+    # The tap, the NMOS mirror, the replica and the elements are long devices of equal length in each pair, so
+    # that the element current stays a fixed fraction of the mirror current at every temperature.
+    "filter": {"tap_w": 1.0, "tap_l": 16.0, "sink_diode_w": 10.0, "sink_diode_l": 4.0, "sink_diode_fingers": 8,
+               "sink_w": 1.0, "sink_l": 16.0, "replica_w": 10.0, "replica_l": 4.0, "replica_fingers": 16,
+               "element_w": 1.0, "element_l": 4.0, "elements": 16, "switch_w": 2.0, "switch_l": 0.15,
+               "switch_fingers": 1, "capacitor_w": 25.0, "capacitor_l": 25.0, "capacitors": 4},
     "logic": {"nfet_w": 0.42, "nfet_l": 0.15, "pfet_w": 0.84, "pfet_l": 0.15},
     "driver": {"pfet_w": 1.0, "pfet_l": 0.15, "nfet_w": 0.42, "nfet_l": 2.0},
 }
@@ -138,7 +139,11 @@ def vc_branch(sizes):
               nfet("MCV", "VC", "VC", "CX", "VSS", cascode.w, cascode.l, cascode.fingers)]
     extra = resistor_chain("RX", "CX", "DV", bias.extra_segments, resistor.w, bias.extra_segment_l)[::-1]
     sink = [replica("MNV", "DV", "SV")] + replica_resistor("RV", "SV")
-    return Group("VC branch", [reference, output, extra, sink])
+    # The drivers take the charge of the cascode gates that turn on from VC, which the diode alone would
+    # replace only after about a microsecond.
+    decoupling = [nfet(f"MDC{i}", "VSS", "VC", "VSS", "VSS", bias.decoupling_w, bias.decoupling_l)
+                  for i in range(bias.decouplings)]
+    return Group("VC branch", [reference, output, extra, sink, decoupling])
 
 
 # VGF FILTER AND FAST-START SWITCH

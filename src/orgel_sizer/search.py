@@ -448,7 +448,8 @@ def _value(value):
 
 HAND_NOTES = {
     "bias_branch": ["# Replicas of a unit on the main device's width and length and the core's resistor segment,",
-                    "# the pfet_01v8 mirror between them, and the extra res_high_po under the VC diode"],
+                    "# the pfet_01v8 mirror between them, the extra res_high_po under the VC diode,",
+                    "# and the nfet_01v8 capacitors that hold VC"],
     "filter": ["# Tap and nfet_01v8 sink that bias the pseudo-resistor of the VGF filter, its replica and elements,",
                "# the FAST_START switch and the cap_mim_m3_1 capacitors"],
     "logic": ["# Decoder gates and the FAST_START inverter"],

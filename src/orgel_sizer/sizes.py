@@ -16,6 +16,7 @@ NARROW_L_MAX = 18.0
 RES_HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 SEGMENT_L_MIN = 0.5
 MIM_SIDE_MIN = 2.0      # um, least side of cap_mim_m3_1 in the kit's device generator
+MIM_SIDE_MAX = 30.0     # um, greatest side that the generator draws as one device
 BLOCK_SECTIONS = ("bias_branch", "filter", "logic", "driver")
 
 
@@ -60,6 +61,9 @@ class BiasBranch:
     mirror_l: float
     mirror_in_fingers: int
     mirror_out_fingers: int
+    decoupling_w: float         # nfet capacitors from VC to VSS
+    decoupling_l: float
+    decouplings: int
 
 
 @dataclass(frozen=True)
@@ -179,6 +183,9 @@ def _mim_side(table, section, key, path):
     if value < MIM_SIDE_MIN:
         raise SizesError(f"{path}: field {section}.{key} = {value} um is below the {MIM_SIDE_MIN} um minimum "
                          "of cap_mim_m3_1")
+    if value > MIM_SIDE_MAX:
+        raise SizesError(f"{path}: field {section}.{key} = {value} um is beyond the {MIM_SIDE_MAX} um that the kit's "
+                         "generator draws as one cap_mim_m3_1; draw more capacitors instead")
     return value
 
 
@@ -192,8 +199,10 @@ def _bias_branch(table, path):
     mirror_w, mirror_l = _gate(table, section, "mirror_w", "mirror_l", "pfet", path)
     mirror_in = _count(table, section, "mirror_in_fingers", path)
     mirror_out = _count(table, section, "mirror_out_fingers", path)
+    decoupling_w, decoupling_l = _gate(table, section, "decoupling_w", "decoupling_l", "nfet", path)
+    decouplings = _count(table, section, "decouplings", path)
     return BiasBranch(replica_fingers, replica_segments, extra_segments, extra_segment_l, mirror_w, mirror_l,
-                      mirror_in, mirror_out)
+                      mirror_in, mirror_out, decoupling_w, decoupling_l, decouplings)
 
 
 def _filter(table, path):

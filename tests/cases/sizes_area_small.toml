@@ -29,6 +29,9 @@ mirror_w = 2              # per finger, um
 mirror_l = 2              # um
 mirror_in_fingers = 10
 mirror_out_fingers = 9
+decoupling_w = 25
+decoupling_l = 20
+decouplings = 2
 
 # Tap and nfet_01v8 sink that bias the pseudo-resistor of the VGF filter, its replica and elements,
 # the FAST_START switch and the cap_mim_m3_1 capacitors
@@ -49,9 +52,9 @@ elements = 2
 switch_w = 4              # per finger, um
 switch_l = 0.5            # um
 switch_fingers = 1
-capacitor_w = 50          # um
-capacitor_l = 50          # um
-capacitors = 1
+capacitor_w = 25          # um
+capacitor_l = 25          # um
+capacitors = 4
 
 # Decoder gates and the FAST_START inverter
 [logic]

@@ -4,15 +4,16 @@ orgel-sizer sizes current-steering DACs on SKY130 (sky130_fd_pr nfet_01v8 and pf
 their schematic and layout, and proves its predictions in ngspice. Its first block is the 3-bit
 ambient-light cancellation DAC of a PPG read channel, which sinks (code + 1) x 1 uA.
 
-The project now holds `dac_core`: the eight steered units and the reference branch of that DAC, written
-from `design/ambient_dac/sizes.toml` into an xschem schematic and a layout (Magic draws the devices,
-klayout.db places and wires them). The whole block, `ambient_dac`, is held as an xschem schematic and symbol
-around dac_core: the thermometer decoder, the fourteen cascode-gate drivers, the VC branch and the VGF filter
-with its fast-start switch. The sizes of these parts were chosen in trial runs of the block and sit in their own
-sections of sizes.toml; the search does not size them yet. The sizer characterises the kit in ngspice (gm/ID tables, Pelgrom models,
-noise fits and resistor runs, described in `doc/characterisation.rst`), sizes the units, cascodes, degeneration
-and cascode bias from `specs/ambient_dac.toml`, and holds every prediction against ngspice
-(`doc/sizing.rst`).
+The project holds the whole block, `ambient_dac`, as an xschem schematic and symbol written from
+`design/ambient_dac/sizes.toml`. It contains `dac_core` (the eight steered units and the reference branch,
+which also has its layout: Magic draws the devices, klayout.db places and wires them), the thermometer decoder,
+the fourteen cascode-gate drivers, the branch that derives the cascode bias VC from IREF, and the VGF filter with
+its fast-start switch. The sizes of the parts outside dac_core were chosen in trial runs of the block and sit in
+their own sections of sizes.toml, and the search does not size them yet. The block's dc and compliance benches
+are in `benches/`. The sizer characterises the kit in ngspice (gm/ID tables, Pelgrom models, noise fits and
+resistor runs, described in "Characterisation of the kit"), sizes the units, cascodes and degeneration from
+`specs/ambient_dac.toml`, and holds every prediction against ngspice ("Sizing the dac_core units"). The design
+notes are in `doc/`, the block's in "The ambient DAC".
 
 ## Commands
 
@@ -21,7 +22,7 @@ and install the package with its test requirements into it.
 
 | Purpose | Command |
 |---|---|
-| Main job: size dac_core from specs/ambient_dac.toml, build it and sign it off | `make signoff` |
+| Main job: size the ambient DAC from specs/ambient_dac.toml, build its views and sign it off | `make signoff` |
 | Tests: build every netlist, layout and characterisation table from source, verify the sizer's predictions, then run pytest | `make test` |
 
 `make char` characterises the kit in ngspice and writes what the sizer knows about it into `build/char`:
@@ -32,7 +33,7 @@ and install the package with its test requirements into it.
 | `build/char/match.json` | Pelgrom models of VT, beta and R mismatch (a with a length and a width term) from 200 tt_mm pairs of each geometry, with each fit's residual |
 | `build/char/noise.json` | gamma and the flicker coefficient and exponent per device, corner and temperature, and res_high_po against 4kT/R |
 | `build/char/resistors.json` | head and per-length resistance of 0.35 um res_high_po segments at every corner of the limits file, with its passives, and temperature |
-| `doc/figures/gm_id_*_tt.png` | the gm/ID plots of doc/characterisation.rst (generated, committed) |
+| `doc/figures/gm_id_*_tt.png` | the gm/ID plots of "Characterisation of the kit" (generated, committed) |
 
 `make size` runs `orgel-sizer size specs/ambient_dac.toml`, which searches the main device, cascodes,
 resistor and VC with every row held at its worst of the five corners and three temperatures, and rewrites
@@ -77,7 +78,7 @@ channel under met1, met2 and met3 and fails where the most and least covered bra
 1 % of channel area apart. `.venv/bin/orgel-sizer area` prints the box and area that `layout` would build,
 from modelled device cells and the layout writer's own floorplan, in about 2 ms and without Magic, and refuses the
 sizes that `layout` refuses. `.venv/bin/orgel-sizer area-sweep` builds dac_core over a spread of sizes and fails
-where the estimate differs from a build or a refusal (doc/area_estimate.rst).
+where the estimate differs from a build or a refusal ("Area estimate of dac_core").
 
 CI runs `.ci/run`, which calls `make test`, prints `signoff/pending` whole and then runs
 `signoff run signoff/ambient_dac.toml`.
@@ -88,6 +89,9 @@ The project's sign-off is `signoff`, a command of this machine. It runs the kit'
 Magic's full rules), LVS with Magic and netgen, extraction, and the benches of the specification. Only a
 last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`, which holds every row, cell and fault of the specification not met or built yet.
+Until the whole block is laid out, signoff holds the rows of ambient_dac whose benches exist on its schematic
+netlist (the items ROW/schematic) at every corner, temperature and sample, with the gmin that the `[spice]`
+options of `signoff/ambient_dac.toml` state, and each row's extracted level stays in `signoff/pending`.
 Its faults check plants `tests/faults/pelgrom_no_sqrt.patch` (the Pelgrom area term without its square root) in a
 copy of the project and requires `make verify` there to fail with `verify: FAIL`.
 
