@@ -202,3 +202,206 @@ Until the whole block is laid out, sign-off holds every row whose bench exists o
 (build/netlist/ambient_dac.spice). The figures below are from ``signoff run signoff/ambient_dac.toml`` in CI on
 commit COMMIT, which printed them in build/signoff/ambient_dac/spec/table.md. Every bench uses gmin = 1e-15 S,
 which the configuration states in its [spice] options.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 12 14 12 14
+
+   * - Corner
+     - Temperature
+     - Gain error (%)
+     - Margin to 3 %
+     - Compliance change (%)
+     - Margin to 1 %
+     - Supply overhead (uA, stretch)
+   * - tt
+     - -20 C
+     - -0.0015
+     - 2.999
+     - 0.201
+     - 0.799
+     - 7.97
+   * - tt
+     - 27 C
+     - -0.0005
+     - 2.999
+     - 0.283
+     - 0.717
+     - 7.97
+   * - tt
+     - 85 C
+     - +0.0005
+     - 2.999
+     - 0.454
+     - 0.546
+     - 8.00
+   * - ss
+     - -20 C
+     - -0.0017
+     - 2.998
+     - 0.298
+     - 0.702
+     - 7.96
+   * - ss
+     - 27 C
+     - -0.0012
+     - 2.999
+     - 0.417
+     - 0.583
+     - 7.96
+   * - ss
+     - 85 C
+     - -0.0005
+     - 2.999
+     - 0.679
+     - 0.321
+     - 7.97
+   * - ff
+     - -20 C
+     - +0.0000
+     - 3.000
+     - 0.121
+     - 0.879
+     - 7.97
+   * - ff
+     - 27 C
+     - +0.0011
+     - 2.999
+     - 0.177
+     - 0.823
+     - 7.99
+   * - ff
+     - 85 C
+     - +0.0028
+     - 2.997
+     - 0.292
+     - 0.708
+     - 8.20
+   * - sf
+     - -20 C
+     - -0.0008
+     - 2.999
+     - 0.200
+     - 0.800
+     - 7.97
+   * - sf
+     - 27 C
+     - -0.0004
+     - 3.000
+     - 0.282
+     - 0.718
+     - 7.97
+   * - sf
+     - 85 C
+     - +0.0009
+     - 2.999
+     - 0.465
+     - 0.535
+     - 7.98
+   * - fs
+     - -20 C
+     - -0.0014
+     - 2.999
+     - 0.202
+     - 0.798
+     - 7.97
+   * - fs
+     - 27 C
+     - -0.0010
+     - 2.999
+     - 0.283
+     - 0.717
+     - 7.98
+   * - fs
+     - 85 C
+     - +0.0001
+     - 3.000
+     - 0.455
+     - 0.545
+     - 8.10
+
+Gain error is worst at ff and 85 C (+0.0028 %) and compliance at ss and 85 C (0.679 %, 0.321 % from the
+limit). The supply-overhead stretch row is missed at every point, as the plan expects, because the units steered
+away from OUT dump their current into VDD (7 uA at code 0) and the VC branch and its mirror add about 1 uA. The
+table's worst overhead is 8.20 uA at ff and 85 C.
+
+The mismatch rows run in 40 samples at tt and 27 C (seeds 1 to 40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 30
+
+   * - Row
+     - Limit
+     - Worst of 40
+     - Margin
+     - Spread of the 40
+   * - dnl
+     - 0.2 LSB
+     - 0.0056 LSB
+     - 0.194 LSB
+     - 0.0009 to 0.0056 LSB
+   * - inl
+     - 0.3 LSB
+     - 0.0089 LSB
+     - 0.291 LSB
+     - 0.0016 to 0.0089 LSB
+   * - gain_error_mc
+     - +/-3 %
+     - +0.415 %
+     - 2.585 %
+     - -0.363 % to +0.415 %, mean +0.037 %, sigma 0.215 %
+
+``make mc SAMPLES=200 SEED=101 JOBS=4`` ran the same dc bench on the same netlist in 200 samples with seeds 101 to
+300 (tt_mm, 27 C, gmin 1e-15 S). The worst DNL was 0.0081 LSB (seed 260), the worst INL 0.0094 LSB (seed 187) and
+the worst gain error -0.885 % (seed 141), and no sample lay outside a row. The gain error had a mean of +0.005 %
+and a sigma of 0.279 %. The sizer predicted a unit spread of 0.273 %, which gives 0.273 % x sqrt(1 + 1/8) =
+0.290 % for eight units over one plain reference unit, 4 % above the 200-sample figure. The 40 samples of
+sign-off read 0.215 %, which lies within the spread of a sigma taken from 40 samples.
+
+At tt and 27 C the dc bench printed zero_scale_ua = 0.99999 and full_scale_ua = 8 (``signoff sim
+signoff/ambient_dac.toml dc --corner tt --schematic --samples 0 --at temp=27``), so code 0 sinks one unit and
+code 7 eight, as finding 3 of the review requires.
+
+
+gmin and the gate line
+======================
+
+ngspice places gmin across every junction. A diffusion on VGF that faced a rail would leak through it into the
+filter's tens of gigaohms, so every bench states its gmin (1e-15 S, in the [spice] options of the sign-off
+configuration). With every diffusion on VGF inside the IREF well, the junctions on VGF have almost no voltage
+across them and gmin hardly matters. We ran the dc bench at 85 C with ``signoff sim`` at tt, ff and ss, once with
+the configuration's gmin and once with a copy of the configuration at ngspice's default of 1e-12 S.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Netlist, 85 C
+     - Gain error at gmin 1e-15 S
+     - Gain error at gmin 1e-12 S
+   * - schematic, tt
+     - +0.00054 %
+     - +0.00053 %
+   * - schematic, ff
+     - +0.00283 %
+     - +0.00283 %
+   * - schematic, ss
+     - -0.00054 %
+     - -0.00056 %
+   * - copy with the switch as an nfet in the substrate, tt
+     - -14.1 %
+     - -45.5 %
+
+The last row is a copy of the netlist in which the FAST_START switch was an nfet with its drain on VGF and its
+body on VSS, which shows what the IREF well saves.
+
+
+Not built yet
+=============
+
+- The settling, noise, temperature-step and power-up benches of the whole block, and with them the choice of the
+  filter's resistance and capacitance for the noise and temperature-step rows. Their rows stay in
+  signoff/pending.
+- The layout of the whole block. Until it exists every row above is judged on the schematic netlist only, and
+  each row's extracted level stays in signoff/pending.
