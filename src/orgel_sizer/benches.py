@@ -18,16 +18,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
 # CELLS AND DECK
 def check_cell(path, cell=CELL, ports=PORTS):
-    """A netlist that holds .subckt cell with exactly these ports, as an absolute path"""
-    path = Path(path)
-    if not path.is_file():
-        raise tools.ToolError(f"the netlist {path} does not exist")
-    found = tools.subckt_ports(path.read_text(), cell)
-    if found is None:
-        raise tools.ToolError(f"the netlist {path} has no .subckt {cell}")
-    if [port.upper() for port in found] != [port.upper() for port in ports]:
-        raise tools.ToolError(f"the netlist {path} has ports {' '.join(found)} for {cell}, not {' '.join(ports)}")
-    return path.resolve()
+    return tools.check_subckt(path, cell, ports)
 
 
 def body(bench):

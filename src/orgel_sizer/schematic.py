@@ -102,6 +102,19 @@ def _header(notice):
     return [f"v {{xschem version={XSCHEM_VERSION} file_version=1.2", f"* {notice}", "}"]
 
 
+def _place(device, x, y, wires, labels, stub_right=STUB_RIGHT):
+    """The instance line of one device at (x, y); a short wire from each pin to a label is added to wires and
+    labels"""
+    symbol, offsets, properties = _symbol_and_properties(device)
+    for pin, net in device.pins.items():
+        pin_x, pin_y = x + offsets[pin][0], y + offsets[pin][1]
+        leftward = offsets[pin][0] < 0
+        end_x = pin_x - STUB_LEFT if leftward else pin_x + stub_right
+        wires.append(f"N {min(pin_x, end_x)} {pin_y} {max(pin_x, end_x)} {pin_y} {{lab={net}}}")
+        labels.append((end_x, pin_y, 0 if leftward else 1, net))
+    return f"C {{{symbol}}} {x} {y} 0 0 {{{properties}}}"
+
+
 def render(sizes, source):
     """Text of dac_core.sch; the same sizes and source always give the same bytes."""
     notice = _notice(source)
@@ -132,15 +145,7 @@ def render(sizes, source):
         x += core.branches().index(branch) * BRANCH_PITCH
         if segment is not None:
             y += (segments[branch] - 1 - int(segment)) * SEGMENT_PITCH
-        symbol, offsets, properties = _symbol_and_properties(device)
-        instances.append(f"C {{{symbol}}} {x} {y} 0 0 {{{properties}}}")
-
-        for pin, net in device.pins.items():
-            pin_x, pin_y = x + offsets[pin][0], y + offsets[pin][1]
-            leftward = offsets[pin][0] < 0
-            end_x = pin_x - STUB_LEFT if leftward else pin_x + STUB_RIGHT
-            wires.append(f"N {min(pin_x, end_x)} {pin_y} {max(pin_x, end_x)} {pin_y} {{lab={net}}}")
-            labels.append((end_x, pin_y, 0 if leftward else 1, net))
+        instances.append(_place(device, x, y, wires, labels))
 
     # NET LABELS
     for index, (x, y, flip, net) in enumerate(labels):
@@ -229,15 +234,8 @@ def render_block(sizes, source):
         for column in columns:
             for row, device in enumerate(column):
                 x, y = left + DEVICE_X, row * ROW_PITCH
-                symbol, offsets, properties = _symbol_and_properties(device)
-                instances.append(f"C {{{symbol}}} {x} {y} 0 0 {{{properties}}}")
                 stub_right = SYMBOL_PIN_LENGTH * 2 if device.kind == "cell" else STUB_RIGHT
-                for pin, net in device.pins.items():
-                    pin_x, pin_y = x + offsets[pin][0], y + offsets[pin][1]
-                    leftward = offsets[pin][0] < 0
-                    end_x = pin_x - STUB_LEFT if leftward else pin_x + stub_right
-                    wires.append(f"N {min(pin_x, end_x)} {pin_y} {max(pin_x, end_x)} {pin_y} {{lab={net}}}")
-                    labels.append((end_x, pin_y, 0 if leftward else 1, net))
+                instances.append(_place(device, x, y, wires, labels, stub_right))
             left += _column_width(column)
         left += GROUP_GAP
 
@@ -257,14 +255,8 @@ def _missing_symbols(log_path):
 
 def subckt_cards(text, cell):
     """Cards between .subckt cell and its .ends, continuation lines joined, or None"""
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
-        else:
-            cards.append(line)
     inside = None
-    for card in cards:
+    for card in tools.spice_cards(text):
         fields = card.split()
         if not fields:
             continue

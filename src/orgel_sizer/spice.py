@@ -29,15 +29,7 @@ def failure_line(output):
 
 # NETLIST AND MODELS
 def check_netlist(path):
-    path = Path(path)
-    if not path.is_file():
-        raise tools.ToolError(f"the netlist {path} does not exist")
-    ports = tools.subckt_ports(path.read_text(), CELL)
-    if ports is None:
-        raise tools.ToolError(f"the netlist {path} has no .subckt {CELL}")
-    if [port.upper() for port in ports] != list(core.PORTS):
-        raise tools.ToolError(f"the netlist {path} has ports {' '.join(ports)}, not {' '.join(core.PORTS)}")
-    return path.resolve()
+    return tools.check_subckt(path, CELL, core.PORTS)
 
 
 def models_library():

@@ -132,19 +132,37 @@ def read_toml(path, error=ToolError):
         raise error(f"{path}: is not valid TOML ({failure})") from None
 
 
-def subckt_ports(text, cell):
-    """Ports of .subckt cell in a SPICE netlist, continuation lines joined, or None."""
+def spice_cards(text):
+    """Lines of a SPICE netlist with their continuation lines joined"""
     cards = []
     for line in text.splitlines():
         if line.startswith("+") and cards:
             cards[-1] += " " + line[1:]
         else:
             cards.append(line)
-    for card in cards:
+    return cards
+
+
+def subckt_ports(text, cell):
+    """Ports of .subckt cell in a SPICE netlist, or None."""
+    for card in spice_cards(text):
         fields = card.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
             return fields[2:]
     return None
+
+
+def check_subckt(path, cell, ports):
+    """A netlist that holds .subckt cell with exactly these ports (in any case), as an absolute path"""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError(f"the netlist {path} does not exist")
+    found = subckt_ports(path.read_text(), cell)
+    if found is None:
+        raise ToolError(f"the netlist {path} has no .subckt {cell}")
+    if [port.upper() for port in found] != [port.upper() for port in ports]:
+        raise ToolError(f"the netlist {path} has ports {' '.join(found)} for {cell}, not {' '.join(ports)}")
+    return path.resolve()
 
 
 @contextlib.contextmanager
