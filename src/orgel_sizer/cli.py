@@ -115,6 +115,13 @@ def _core_steps(args):
     return steps.main(args)
 
 
+def _command(commands, name, module, help_text):
+    """A subcommand whose module gives its arguments and its main"""
+    command = commands.add_parser(name, help=help_text)
+    module.add_arguments(command)
+    command.set_defaults(handler=module.main)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="orgel-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -160,14 +167,11 @@ def main(argv=None):
     steps.add_arguments(command)
     command.set_defaults(handler=_core_steps)
 
-    command = commands.add_parser("core-compliance",
-                                  help="full-scale change of dac_core with OUT from 0.3 V to 1.5 V, every corner")
-    compliance.add_arguments(command)
-    command.set_defaults(handler=compliance.main)
+    _command(commands, "core-compliance", compliance,
+             "full-scale change of dac_core with OUT from 0.3 V to 1.5 V, every corner")
 
-    command = commands.add_parser("core-mismatch", help="unit and full-scale mismatch of dac_core at tt_mm, 27 C")
-    mismatch.add_arguments(command)
-    command.set_defaults(handler=mismatch.main)
+    _command(commands, "core-mismatch", mismatch,
+             "unit and full-scale mismatch of dac_core at tt_mm, 27 C")
 
     command = commands.add_parser("characterise", help="gm/ID tables of nfet_01v8 and pfet_01v8, one run a corner")
     command.add_argument("--corners", type=_corner_list, default=list(kit.CORNERS), help="comma-separated")
@@ -198,21 +202,17 @@ def main(argv=None):
     command.set_defaults(handler=_char_benchmark)
 
     from . import noise
-    command = commands.add_parser("noise", help="white and flicker noise fit of nfet_01v8 and pfet_01v8, and "
-                                  "the thermal noise of the poly resistors, one run a corner")
-    noise.add_arguments(command)
-    command.set_defaults(handler=noise.main)
+    _command(commands, "noise", noise,
+             "white and flicker noise fit of nfet_01v8 and pfet_01v8, and the thermal noise of the poly "
+             "resistors, one run a corner")
 
     from . import resistors
-    command = commands.add_parser("resistors", help="res_high_po segments at every corner of the limits file, "
-                                  "with its passives, and temperature")
-    resistors.add_arguments(command)
-    command.set_defaults(handler=resistors.main)
+    _command(commands, "resistors", resistors,
+             "res_high_po segments at every corner of the limits file, with its passives, and temperature")
 
     from . import search
-    command = commands.add_parser("size", help="size the units, cascodes, degeneration and VC from a specification")
-    search.add_arguments(command)
-    command.set_defaults(handler=search.main)
+    _command(commands, "size", search,
+             "size the units, cascodes, degeneration and VC from a specification")
 
     command = commands.add_parser("size-benchmark", help="time the search against ngspice on the same candidates, "
                                   "its screen and compliance stages each from the tables and from ngspice")
@@ -227,15 +227,12 @@ def main(argv=None):
     command.set_defaults(handler=_size_benchmark)
 
     from . import montecarlo
-    command = commands.add_parser("mc", help="dc bench of ambient_dac at tt with mismatch, one ngspice run a seed")
-    montecarlo.add_arguments(command)
-    command.set_defaults(handler=montecarlo.main)
+    _command(commands, "mc", montecarlo,
+             "dc bench of ambient_dac at tt with mismatch, one ngspice run a seed")
 
-    command = commands.add_parser("verify", help="hold the sizer's predictions against ngspice on the sized unit "
-                                  "and core")
     from . import verify
-    verify.add_arguments(command)
-    command.set_defaults(handler=verify.main)
+    _command(commands, "verify", verify,
+             "hold the sizer's predictions against ngspice on the sized unit and core")
 
     args = parser.parse_args(argv)
     try:
