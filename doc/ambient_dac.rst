@@ -199,9 +199,10 @@ Rows at schematic level
 =======================
 
 Until the whole block is laid out, sign-off holds every row whose bench exists on the schematic netlist
-(build/netlist/ambient_dac.spice). The figures below are from ``signoff run signoff/ambient_dac.toml`` in CI on
-commit COMMIT, which printed them in build/signoff/ambient_dac/spec/table.md. Every bench uses gmin = 1e-15 S,
-which the configuration states in its [spice] options.
+(build/netlist/ambient_dac.spice). The figures below are from ``signoff run signoff/ambient_dac.toml`` in CI
+(``.ci/run`` on a clean clone of commit 66674ab, two cores), which wrote them to
+build/signoff/ambient_dac/spec/values.csv. Every bench uses gmin = 1e-15 S, which the configuration states in its
+[spice] options.
 
 .. list-table::
    :header-rows: 1
