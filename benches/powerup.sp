@@ -1,10 +1,10 @@
 ambient_dac power-up bench: code 7 from all nodes at 0 V, FAST_START high until 1.2 ms
 
 * SUPPLY, REFERENCE AND OUTPUT
-* VDD rises in 20 us. OUT is held at 0 V until 0.2 ms and then brought to 0.9 V in 1 us.
+* VDD rises in 20 us. OUT is held at 0 V and reaches 0.9 V at 0.2 ms, 1 ms before FAST_START falls.
 VDD vdd 0 pwl(0 0 20u {vdd})
 IREF vdd iref 1u
-VOUT hold 0 pwl(0 0 0.2m 0 0.201m 0.9)
+VOUT hold 0 pwl(0 0 0.199m 0 0.2m 0.9)
 VSENSE hold out 0
 
 * CODE 7 AND FAST_START
@@ -25,7 +25,8 @@ tran 100n 1.3m 0 1u uic
 let t = time
 let current = i(vsense)
 let index = vector(length(t))
-let before = vecmax((t le 1.2e-3) * index)
+* The sample at the edge of FAST_START lies a rounding error after 1.2 ms.
+let before = vecmax((t le 1.2000001e-3) * index)
 
 * FIGURES
 let gain = 100 * (current[length(current) - 1] / (8 * reference) - 1)

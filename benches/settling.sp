@@ -64,7 +64,7 @@ foreach code 0 3 4 7
   op
   let final[$code] = i(vsense)
 end
-let lsb = (final[7] - final[0]) / 7
+let lsb = abs(final[7] - final[0]) / 7
 alter VB0 dc = 0
 alter VB1 dc = 0
 alter VB2 dc = 0

@@ -35,6 +35,9 @@ let steps = vector(2) * 0
 let count = 0
 let settled = 0
 let own = 0
+let baseline = 0
+let reach = 0
+let worst = 0
 let other = 0
 let held = 0
 let k = 0
@@ -43,6 +46,17 @@ let k = 0
 op
 let own[0] = v(celsius)
 let settled[0] = v(xdut.vgf)
+let baseline[0] = i(vsense)
+
+* The hold must reach the cell's gate line: 10 mV on it has to move the output. Without a net VGF in the cell,
+* ngspice would make a node of that name at the top and the release would change nothing.
+let nudged = settled + 0.01
+alter VHOLD dc = $&nudged
+alter VRELEASE dc = 1
+destroy all
+op
+let reach[0] = abs(i(vsense) / baseline - 1)
+alter VRELEASE dc = 0
 if own + 20 le 85
   let temps[count] = own + 20
   let count = count + 1
@@ -72,19 +86,23 @@ while k < count
 end
 
 * FIGURES
-* The larger error of the two steps where both lie in the range. No figure is printed when neither does.
+* The larger error of the two steps where both lie in the range, with that step's start. No figure is printed
+* when neither step lies in the range or the hold does not reach the gate line.
 if count gt 0
-  let worst = errors[0]
-  if count gt 1
-    if abs(errors[1]) gt abs(errors[0])
-      let worst = errors[1]
+  if reach gt 1e-3
+    let worst[0] = 0
+    if count gt 1
+      if abs(errors[1]) gt abs(errors[0])
+        let worst[0] = 1
+      end
     end
+    let gain = errors[worst]
+    let start = starts[worst]
+    let step = steps[worst]
+    echo gain_error_pct = $&gain
+    echo start_error_pct = $&start
+    echo vgf_step_mv = $&step
   end
-  let start = starts[0]
-  let step = steps[0]
-  echo gain_error_pct = $&worst
-  echo start_error_pct = $&start
-  echo vgf_step_mv = $&step
 end
 .endc
 .end

@@ -216,8 +216,6 @@ def test_settling_dips_of_out_by_hand(tmp_path):
         assert found[f"out_min_{name}_v"] == pytest.approx(expected[f"out_min_{name}_v"], abs=1e-4), name
 
 
-@pytest.mark.xfail(strict=True, reason="settling.sp takes the LSB as (final[7] - final[0]) / 7 with its sign, so "
-                   "a cell whose current falls with the code has no sample outside 0.5 LSB and reads 0 us")
 def test_settling_of_a_current_falling_with_the_code(tmp_path):
     _, tau = SETTLING_CASES["0 to 7 slowest, past"]
     found = run(SETTLING, tmp_path, EXPONENTIAL, **exponential(IDEAL[::-1], tau))
@@ -301,9 +299,7 @@ def analysed_temperatures(log):
 
 @pytest.mark.parametrize("case", [
     "from 47 C worse, past",
-    pytest.param("from 7 C worse, past", marks=pytest.mark.xfail(
-        strict=True, reason="tempstep.sp prints start_error_pct and vgf_step_mv of its first step (own + 20 C) "
-        "beside the gain error of the worse step")),
+    "from 7 C worse, past",
 ])
 def test_tempstep_start_figures_belong_to_the_worse_step(tmp_path, case):
     temp, worse, error, curve = TEMPSTEP_CASES[case]
@@ -398,7 +394,7 @@ WORKING = {
     (SETTLING, "echo t_settle_us = $&worst\n", ""),
     (SETTLING, "echo settle_43_us = $&settle_43", "echo settle_43_us = $&settle"),
     (SETTLING, "echo out_min_34_v = $&out_min_34\n", "echo out_min_34_v = $&out_min_34\n" * 2),
-    (TEMPSTEP, "echo gain_error_pct = $&worst", "echo gain_error_pct = $&errors"),
+    (TEMPSTEP, "echo gain_error_pct = $&gain", "echo gain_error_pct = $&errors"),
     (TEMPSTEP, "echo vgf_step_mv = $&step\n", ""),
     (TEMPSTEP, "echo start_error_pct = $&start", "echo start_error_pct = large"),
     (POWERUP, "echo gain_error_pct = $&gain", "echo gain_error_pct = inf"),
@@ -421,8 +417,6 @@ def test_working_standins_print_every_figure(tmp_path, bench):
     assert all(math.isfinite(value) for value in found.values())
 
 
-@pytest.mark.xfail(strict=True, reason="tempstep.sp switches onto xdut.vgf by name, and where the cell has no VGF "
-                   "ngspice makes a new node of that name, so the bench prints a gain error of 0 instead of failing")
 def test_tempstep_on_a_cell_without_vgf_fails(tmp_path):
     standin = tmp_path / "no_vgf.spice"
     standin.write_text(GATE_LINE.read_text().replace("VGF", "VLINE"))

@@ -230,6 +230,10 @@ def main(argv=None):
     _command(commands, "mc", montecarlo,
              "dc bench of ambient_dac at tt with mismatch, one ngspice run a seed")
 
+    from . import noise_budget
+    _command(commands, "noise-budget", noise_budget,
+             "noise bench of ambient_dac at one corner with every listed noise source, grouped by instance")
+
     from . import verify
     _command(commands, "verify", verify,
              "hold the sizer's predictions against ngspice on the sized unit and core")
