@@ -7,7 +7,7 @@ import tomllib
 import pytest
 
 from orgel_sizer import block, cli, core, schematic
-from orgel_sizer.sizes import SizesError, block_sections, load, parse, resistor_cell
+from orgel_sizer.sizes import MIM_CELLS, SizesError, block_sections, load, parse, resistor_cell
 from orgel_sizer.tools import ToolError, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,9 +77,9 @@ def test_netlist_matches_block(tmp_path, scratch):
             assert fields[:3] == [device.pins[pin] for pin in kit_pins(f"sky130_fd_pr/{cell}.sym")]
             assert fields[3] == "sky130_fd_pr__" + cell
             assert float(params["L"]) == pytest.approx(device.params["l"])
-        elif device.kind == "cap":
-            assert fields[:2] == [device.pins[pin] for pin in kit_pins("sky130_fd_pr/cap_mim_m3_1.sym")]
-            assert fields[2] == "sky130_fd_pr__cap_mim_m3_1"
+        elif device.kind in MIM_CELLS:
+            assert fields[:2] == [device.pins[pin] for pin in kit_pins(f"sky130_fd_pr/{device.kind}.sym")]
+            assert fields[2] == "sky130_fd_pr__" + device.kind
             assert float(params["W"]) == pytest.approx(device.params["w"])
             assert float(params["L"]) == pytest.approx(device.params["l"])
             assert params["MF"] == "1"
@@ -97,19 +97,24 @@ def test_core_and_filter_nets():
     devices = {device.name: device for device in block.devices(load(SIZES))}
     nets = devices[block.CORE].pins
     assert (nets["REF"], nets["DUMP"], nets["OUT"], nets["VGF"], nets["VC"]) == ("IREF", "VDD", "OUT", "VGF", "VC")
-    assert devices["CF0"].pins == {"c0": "VGF", "c1": "VSS"}
+    assert devices["CF0"].pins == devices["CG0"].pins == {"c0": "VGF", "c1": "VSS"}
+    assert (devices["CF0"].kind, devices["CG0"].kind) == MIM_CELLS
+    assert devices["MNB"].pins["g"] == devices["MNV"].pins["g"] == "IREF"
     drivers = [device for device in devices.values() if device.name.startswith("DO") and device.kind == "pfet"]
     assert len(drivers) == 14 and all(device.pins["s"] == device.pins["b"] == "VC" for device in drivers)
 
 
 def test_counts_follow_the_sizes():
     sizes = load(SIZES)
-    sizes = dataclasses.replace(sizes, filter=dataclasses.replace(sizes.filter, elements=3, capacitors=2),
+    counts = {"elements": 3, "replicas": 5, "capacitors_m3_1": 2, "capacitors_m3_2": 3}
+    sizes = dataclasses.replace(sizes, filter=dataclasses.replace(sizes.filter, **counts),
                                 bias_branch=dataclasses.replace(sizes.bias_branch, extra_segments=5))
     devices = {device.name: device for device in block.devices(sizes)}
     chain = [devices[f"MPE{i}"].pins for i in range(3)]
     assert [(pins["s"], pins["d"]) for pins in chain] == [("IREF", "FE1"), ("FE1", "FE2"), ("FE2", "VGF")]
-    assert "MPE3" not in devices and {"CF0", "CF1"} <= set(devices) and "CF2" not in devices
+    assert "MPE3" not in devices
+    for prefix, count in (("MPR", 5), ("CF", 2), ("CG", 3)):
+        assert {f"{prefix}{i}" for i in range(count)} <= set(devices) and f"{prefix}{count}" not in devices
     extra = [devices[f"RX_{i}"].pins for i in range(5)]
     assert extra[0]["m"] == "DV" and extra[-1]["p"] == "CX" and "RX_5" not in devices
     assert all(lower["p"] == upper["m"] for lower, upper in zip(extra, extra[1:]))
@@ -176,6 +181,10 @@ def edited(section, **values):
     ("bias_branch", {"mirror_l": 20.0, "extra_segment_l": 0.5}),
     ("filter", {"capacitor_w": 2.0, "capacitor_l": 2.0}),
     ("filter", {"capacitor_w": 30.0, "capacitor_l": 30.0}),
+    ("filter", {"tap_w": 1.0, "tap_l": 5.5}),
+    ("filter", {"tap_w": 0.99, "tap_l": 20.0}),
+    ("filter", {"tap_w": 1.04, "tap_l": 20.0}),
+    ("filter", {"sink_w": 1.0, "sink_l": 20.0}),
     ("bias_branch", {"decoupling_w": 0.5, "decoupling_l": 20.0, "decouplings": 1}),
 ])
 def test_limits_themselves_pass(section, values):
@@ -191,11 +200,18 @@ def test_limits_themselves_pass(section, values):
     ("bias_branch", {"mirror_l": 20.01}, "bias_branch.mirror_l", "pfet_01v8 bins end"),
     ("bias_branch", {"extra_segment_l": 0.49}, "bias_branch.extra_segment_l", "0.5 um minimum"),
     ("filter", {"capacitor_l": 1.99}, "filter.capacitor_l", "minimum of cap_mim_m3_1"),
-    ("filter", {"capacitor_w": 30.01}, "filter.capacitor_w", "draws as one cap_mim_m3_1"),
+    ("filter", {"capacitor_w": 30.01}, "filter.capacitor_w", "draws as one cap_mim_m3_1 or cap_mim_m3_2"),
+    ("filter", {"capacitor_l": 30.01}, "filter.capacitor_l", "draws as one cap_mim_m3_1 or cap_mim_m3_2"),
+    ("filter", {"tap_w": 1.0, "tap_l": 8.0}, "filter.tap_l", "ss models of pfet_01v8 fail"),
+    ("filter", {"tap_w": 1.0, "tap_l": 5.51}, "filter.tap_l", "from 1.0 um and below 1.04 um"),
+    ("filter", {"tap_w": 1.039, "tap_l": 20.0}, "filter.tap_l", "from 1.0 um and below 1.04 um"),
+    ("bias_branch", {"mirror_w": 1.0, "mirror_l": 8.0}, "bias_branch.mirror_l", "ss models of pfet_01v8 fail"),
+    ("filter", {"replicas": 0}, "filter.replicas", "whole number"),
+    ("filter", {"capacitors_m3_2": 0}, "filter.capacitors_m3_2", "whole number"),
     ("bias_branch", {"decoupling_l": 20.01}, "bias_branch.decoupling_l", "nfet_01v8 bins end"),
     ("bias_branch", {"decouplings": 0}, "bias_branch.decouplings", "whole number"),
     ("filter", {"elements": 0}, "filter.elements", "whole number"),
-    ("filter", {"capacitors": 1.5}, "filter.capacitors", "whole number"),
+    ("filter", {"capacitors_m3_1": 1.5}, "filter.capacitors_m3_1", "whole number"),
     ("bias_branch", {"replica_segments": "32"}, "bias_branch.replica_segments", "must be a number"),
 ])
 def test_past_a_limit_fails(section, values, field, reason):
@@ -353,3 +369,54 @@ def test_a_junction_on_vgf_facing_a_rail_is_caught(name, kind, body):
     devices = [dataclasses.replace(device, kind=kind, pins={**device.pins, "b": body}) if device.name == name
                else device for device in block.devices(load(SIZES))]
     assert vgf_junction_misses(devices) == [f"{name}: {kind} with a diffusion on VGF and its body on {body}"]
+
+
+# FILTER REPLICA
+def replica_misses(devices):
+    """The replica must be single pfets from IREF to VPB, each of exactly the size of the filter elements"""
+    gated = [device for device in devices if device.kind == "pfet" and device.pins["g"] == "VPB"]
+    replicas = [device for device in gated if device.pins["d"] == "VPB"]
+    element_sizes = {(device.params["w"], device.params["l"], device.params["nf"])
+                     for device in gated if device.pins["d"] != "VPB"}
+    if not replicas or len(element_sizes) != 1:
+        return [f"{len(replicas)} replica devices and {len(element_sizes)} element sizes, not one or more and one"]
+    w, l, fingers = element_sizes.pop()
+    misses = [] if fingers == 1 else [f"the elements have {fingers} fingers, not 1"]
+    for device in replicas:
+        size = (device.params["w"], device.params["l"], device.params["nf"])
+        if size != (w, l, 1):
+            misses.append(f"{device.name}: W {size[0]:g} um, L {size[1]:g} um, nf {size[2]}, not the element's "
+                          f"W {w:g} um, L {l:g} um, nf 1")
+        if (device.pins["s"], device.pins["b"]) != ("IREF", "IREF"):
+            misses.append(f"{device.name}: source on {device.pins['s']} and body on {device.pins['b']}, not IREF")
+    return misses
+
+
+def test_replica_is_single_devices_of_the_element_size():
+    sizes = load(SIZES)
+    devices = block.devices(sizes)
+    replicas = [device for device in devices if device.kind == "pfet" and device.pins["d"] == device.pins["g"] == "VPB"]
+    assert len(replicas) == sizes.filter.replicas == 64
+    assert replica_misses(devices) == []
+
+
+@pytest.mark.parametrize("params, miss", [
+    ({"w": 1.5}, "MPR17: W 1.5 um, L 4 um, nf 1, not the element's W 1 um, L 4 um, nf 1"),
+    ({"w": 2.0, "nf": 2}, "MPR17: W 2 um, L 4 um, nf 2, not the element's W 1 um, L 4 um, nf 1"),
+    ({"l": 4.01}, "MPR17: W 1 um, L 4.01 um, nf 1, not the element's W 1 um, L 4 um, nf 1"),
+])
+def test_a_replica_device_of_another_size_is_caught(params, miss):
+    devices = [dataclasses.replace(device, params={**device.params, **params}) if device.name == "MPR17" else device
+               for device in block.devices(load(SIZES))]
+    assert replica_misses(devices) == [miss]
+
+
+def test_a_replica_on_another_source_is_caught():
+    devices = [dataclasses.replace(device, pins={**device.pins, "s": "VDD", "b": "VDD"}) if device.name == "MPR3"
+               else device for device in block.devices(load(SIZES))]
+    assert replica_misses(devices) == ["MPR3: source on VDD and body on VDD, not IREF"]
+
+
+def test_no_replica_fails():
+    devices = [device for device in block.devices(load(SIZES)) if not device.name.startswith("MPR")]
+    assert replica_misses(devices) == ["0 replica devices and 1 element sizes, not one or more and one"]

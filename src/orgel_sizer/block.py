@@ -14,15 +14,15 @@ CORE = "CORE"
 
 # Sizes chosen in trial runs of the whole block, which search.render writes into sizes.toml
 HAND_SIZES = {
-    "bias_branch": {"replica_fingers": 2, "replica_segments": 32, "extra_segments": 20, "extra_segment_l": 20.0,
-                    "mirror_w": 2.0, "mirror_l": 4.0, "mirror_in_fingers": 10, "mirror_out_fingers": 9,
+    "bias_branch": {"replica_fingers": 2, "replica_segments": 32, "extra_segments": 28, "extra_segment_l": 20.0,
+                    "mirror_w": 0.5, "mirror_l": 20.0, "mirror_in_fingers": 10, "mirror_out_fingers": 9,
                     "decoupling_w": 25.0, "decoupling_l": 20.0, "decouplings": 2},
-    # The tap, the NMOS mirror, the replica and the elements are long devices of equal length in each pair, so
-    # that the element current stays a fixed fraction of the mirror current at every temperature.
-    "filter": {"tap_w": 1.0, "tap_l": 16.0, "sink_diode_w": 10.0, "sink_diode_l": 4.0, "sink_diode_fingers": 8,
-               "sink_w": 1.0, "sink_l": 16.0, "replica_w": 10.0, "replica_l": 4.0, "replica_fingers": 16,
-               "element_w": 1.0, "element_l": 4.0, "elements": 16, "switch_w": 2.0, "switch_l": 0.15,
-               "switch_fingers": 1, "capacitor_w": 25.0, "capacitor_l": 25.0, "capacitors": 4},
+    # The replica and the elements share one size, so that the element current stays a fixed fraction of the
+    # replica current at every temperature. The tap has the length of the PMOS mirror that it copies.
+    "filter": {"tap_w": 0.5, "tap_l": 20.0, "sink_diode_w": 10.0, "sink_diode_l": 4.0, "sink_diode_fingers": 32,
+               "sink_w": 1.0, "sink_l": 16.0, "replicas": 64, "element_w": 1.0, "element_l": 4.0, "elements": 16,
+               "switch_w": 2.0, "switch_l": 0.15, "switch_fingers": 1, "capacitor_w": 30.0, "capacitor_l": 30.0,
+               "capacitors_m3_1": 10, "capacitors_m3_2": 10},
     "logic": {"nfet_w": 0.42, "nfet_l": 0.15, "pfet_w": 0.84, "pfet_l": 0.15},
     "driver": {"pfet_w": 1.0, "pfet_l": 0.15, "nfet_w": 0.42, "nfet_l": 2.0},
 }
@@ -42,6 +42,11 @@ def nfet(name, d, g, s, b, w, l, fingers=1):
 
 def pfet(name, d, g, s, b, w, l, fingers=1):
     return Device(name, "pfet", {"d": d, "g": g, "s": s, "b": b}, {"w": w * fingers, "l": l, "nf": fingers})
+
+
+def capacitor(name, cell, top, bottom, w, l):
+    """A MIM capacitor, whose kind is its kit cell"""
+    return Device(name, cell, {"c0": top, "c1": bottom}, {"w": w, "l": l})
 
 
 def resistor_chain(name, top, bottom, count, w, segment_l):
@@ -127,8 +132,10 @@ def vc_branch(sizes):
     extra resistor and a second replica, with VC at the top."""
     bias, main, cascode, resistor = sizes.bias_branch, sizes.main, sizes.cascode, sizes.resistor
 
+    # The replicas take their gate from IREF, which sits at VGF in dc, because on VGF their gate capacitance
+    # would couple the branch's noise into every unit.
     def replica(name, d, s):
-        return nfet(name, d, "VGF", s, "VSS", main.w, main.l, bias.replica_fingers)
+        return nfet(name, d, "IREF", s, "VSS", main.w, main.l, bias.replica_fingers)
 
     def replica_resistor(name, top):
         return resistor_chain(name, top, "VSS", bias.replica_segments, resistor.w, resistor.segment_l)[::-1]
@@ -153,16 +160,21 @@ def filter_and_switch(sizes):
     f, logic = sizes.filter, sizes.logic
     bias = [pfet("MPT", "NT", "PB", "VDD", "VDD", f.tap_w, f.tap_l),
             nfet("MNT", "NT", "NT", "VSS", "VSS", f.sink_diode_w, f.sink_diode_l, f.sink_diode_fingers)]
-    replica = [pfet("MPR", "VPB", "VPB", "IREF", "IREF", f.replica_w, f.replica_l, f.replica_fingers),
-               nfet("MNS", "VPB", "NT", "VSS", "VSS", f.sink_w, f.sink_l)]
+    # The replica is drawn as separate single devices of the element's own size, because the kit's binning
+    # gives a multi-finger device a current a finger up to 6 % away from a single device at ss and ff, and the
+    # element's resistance follows the ratio of element to replica.
+    replica = [pfet(f"MPR{i}", "VPB", "VPB", "IREF", "IREF", f.element_w, f.element_l) for i in range(f.replicas)]
+    replica.append(nfet("MNS", "VPB", "NT", "VSS", "VSS", f.sink_w, f.sink_l))
     nodes = ["IREF"] + [f"FE{i}" for i in range(1, f.elements)] + ["VGF"]
     elements = [pfet(f"MPE{i}", nodes[i + 1], "VPB", nodes[i], "IREF", f.element_w, f.element_l)
                 for i in range(f.elements)][::-1]
     switch = [pfet("MPS", "VGF", "FSB", "IREF", "IREF", f.switch_w, f.switch_l, f.switch_fingers)]
     switch += inverter("IFS", "FAST_START", "FSB", "VDD", (logic.pfet_w, logic.pfet_l), (logic.nfet_w, logic.nfet_l))
-    capacitors = [Device(f"CF{i}", "cap", {"c0": "VGF", "c1": "VSS"}, {"w": f.capacitor_w, "l": f.capacitor_l})
-                  for i in range(f.capacitors)]
-    return Group("VGF filter and fast-start switch", [bias, replica, elements, switch, capacitors])
+    # Both MIM layers, stacked above the array
+    capacitors = [[capacitor(f"{prefix}{i}", cell, "VGF", "VSS", f.capacitor_w, f.capacitor_l) for i in range(count)]
+                  for prefix, cell, count in (("CF", "cap_mim_m3_1", f.capacitors_m3_1),
+                                              ("CG", "cap_mim_m3_2", f.capacitors_m3_2))]
+    return Group("VGF filter and fast-start switch", [bias, replica, elements, switch, *capacitors])
 
 
 # CORE

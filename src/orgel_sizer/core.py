@@ -14,8 +14,8 @@ REFERENCE = "R"
 @dataclass(frozen=True)
 class Device:
     name: str
-    kind: str                   # nfet, pfet, res, cap, or cell for an instance of a cell of ours
-    pins: dict                  # nfet and pfet: d g s b, res: p m b, cap: c0 c1, cell: its ports
+    kind: str                   # nfet, pfet, res, cap_mim_m3_1, cap_mim_m3_2, or cell for an instance of a cell of ours
+    pins: dict                  # nfet and pfet: d g s b, res: p m b, capacitors: c0 c1, cell: its ports
     params: dict = field(default_factory=dict)
 
 

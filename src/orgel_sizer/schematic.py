@@ -22,8 +22,7 @@ NFET_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 PFET_SYMBOL = "sky130_fd_pr/pfet_01v8.sym"
 PFET_PINS = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
 RES_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
-CAP_SYMBOL = "sky130_fd_pr/cap_mim_m3_1.sym"
-CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
+CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}      # cap_mim_m3_1 and cap_mim_m3_2 alike
 INOUT_PORTS = ("OUT", "DUMP", "REF", "VSS")
 
 # Symbols of our own cells: inputs on the left, the other pins on the right, in port order on each side
@@ -81,9 +80,10 @@ def _symbol_and_properties(device):
         cell = sizes_module.resistor_cell(params["w"])
         return f"sky130_fd_pr/{cell}.sym", RES_PINS, (f"name={device.name} L={_number(params['l'])} "
                                                        f"model={cell} spiceprefix=X mult=1")
-    if device.kind == "cap":
-        return CAP_SYMBOL, CAP_PINS, (f"name={device.name} model=cap_mim_m3_1 W={_number(params['w'])} "
-                                      f"L={_number(params['l'])} MF=1 spiceprefix=X")
+    if device.kind in sizes_module.MIM_CELLS:
+        return f"sky130_fd_pr/{device.kind}.sym", CAP_PINS, (f"name={device.name} model={device.kind} "
+                                                              f"W={_number(params['w'])} L={_number(params['l'])} "
+                                                              "MF=1 spiceprefix=X")
     if device.kind == "cell":
         cell = params["cell"]
         ports, inputs, _ = CELL_SYMBOLS[cell]

@@ -448,15 +448,18 @@ def _value(value):
 
 HAND_NOTES = {
     "bias_branch": ["# Replicas of a unit on the main device's width and length and the core's resistor segment,",
-                    "# the pfet_01v8 mirror between them, the extra res_high_po under the VC diode,",
+                    "# gated from IREF, the pfet_01v8 mirror between them, the extra res_high_po under the VC diode,",
                     "# and the nfet_01v8 capacitors that hold VC"],
-    "filter": ["# Tap and nfet_01v8 sink that bias the pseudo-resistor of the VGF filter, its replica and elements,",
-               "# the FAST_START switch and the cap_mim_m3_1 capacitors"],
+    "filter": ["# Tap and nfet_01v8 sink that bias the pseudo-resistor of the VGF filter, the replica that sets the",
+               "# gate VPB of its series pfet_01v8 elements, the FAST_START switch, and the cap_mim_m3_1 and",
+               "# cap_mim_m3_2 capacitors stacked above the array. The replica is a row of separate diode-connected",
+               "# pfet_01v8 from IREF to VPB, each of exactly the element's width and length with one finger, so that",
+               "# the element's resistance follows the ratio of one element to the replica count."],
     "logic": ["# Decoder gates and the FAST_START inverter"],
     "driver": ["# The fourteen cascode-gate drivers on VC"],
 }
-PER_FINGER = {("bias_branch", "mirror_w"), ("filter", "sink_diode_w"), ("filter", "replica_w"),
-              ("filter", "switch_w")}
+PER_FINGER = {("bias_branch", "mirror_w"), ("filter", "sink_diode_w"), ("filter", "switch_w")}
+FIELD_NOTES = {("filter", "replicas"): "of the element's size"}
 
 
 def _hand_sections():
@@ -466,6 +469,7 @@ def _hand_sections():
         lines += HAND_NOTES[section] + [f"[{section}]"]
         for key, value in fields.items():
             note = "per finger, um" if (section, key) in PER_FINGER else "um" if key.endswith(("_w", "_l")) else ""
+            note = FIELD_NOTES.get((section, key), note)
             text = f"{key} = {_value(value)}"
             lines.append(f"{text:<25} # {note}" if note else text)
         lines.append("")

@@ -13,9 +13,14 @@ NFET_W_MIN = 0.42
 # and L = 20 um, and the nfet already at L = 19 um, so a narrow device is held to 18 um.
 NARROW_W = 0.5
 NARROW_L_MAX = 18.0
+# The ss model of pfet_01v8 fails the same check at W = 1 um a finger from L = 5.6 um, and up to W = 1.035 um
+# from L = 8 um, so that band of widths is held to 5.5 um.
+PFET_BAND_W = (1.0, 1.04)   # um a finger, the lower end included
+PFET_BAND_L_MAX = 5.5
 RES_HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 SEGMENT_L_MIN = 0.5
-MIM_SIDE_MIN = 2.0      # um, least side of cap_mim_m3_1 in the kit's device generator
+MIM_CELLS = ("cap_mim_m3_1", "cap_mim_m3_2")
+MIM_SIDE_MIN = 2.0      # um, least side of either MIM capacitor in the kit's device generator
 MIM_SIDE_MAX = 30.0     # um, greatest side that the generator draws as one device
 BLOCK_SECTIONS = ("bias_branch", "filter", "logic", "driver")
 
@@ -75,18 +80,17 @@ class Filter:
     sink_diode_fingers: int
     sink_w: float
     sink_l: float
-    replica_w: float            # per finger, um
-    replica_l: float
-    replica_fingers: int
+    replicas: int               # separate pfets of the element's width and length
     element_w: float
     element_l: float
     elements: int
     switch_w: float             # per finger, um
     switch_l: float
     switch_fingers: int
-    capacitor_w: float
+    capacitor_w: float          # every MIM capacitor on VGF
     capacitor_l: float
-    capacitors: int
+    capacitors_m3_1: int
+    capacitors_m3_2: int
 
 
 @dataclass(frozen=True)
@@ -162,6 +166,12 @@ def _gate(table, section, w_key, l_key, device, path):
         raise SizesError(f"{path}: field {section}.{l_key} = {l} um is beyond {NARROW_L_MAX} um at {section}.{w_key} = "
                          f"{w} um, below {NARROW_W} um; the kit's ss models of {model} fail at W = 0.42 um, "
                          f"L = 20 um, so widen the device to {NARROW_W} um or shorten it to {NARROW_L_MAX} um")
+    low, high = PFET_BAND_W
+    if device == "pfet" and low <= w < high and l > PFET_BAND_L_MAX:
+        raise SizesError(f"{path}: field {section}.{l_key} = {l} um is beyond {PFET_BAND_L_MAX} um at "
+                         f"{section}.{w_key} = {w} um, from {low} um and below {high} um; the kit's ss models of "
+                         f"pfet_01v8 fail their parameter check in that band, so move the width out of it or "
+                         f"shorten the device to {PFET_BAND_L_MAX} um")
     return w, l
 
 
@@ -182,10 +192,10 @@ def _mim_side(table, section, key, path):
     value = _positive(table, section, key, path)
     if value < MIM_SIDE_MIN:
         raise SizesError(f"{path}: field {section}.{key} = {value} um is below the {MIM_SIDE_MIN} um minimum "
-                         "of cap_mim_m3_1")
+                         f"of {' and '.join(MIM_CELLS)}")
     if value > MIM_SIDE_MAX:
         raise SizesError(f"{path}: field {section}.{key} = {value} um is beyond the {MIM_SIDE_MAX} um that the kit's "
-                         "generator draws as one cap_mim_m3_1; draw more capacitors instead")
+                         f"generator draws as one {' or '.join(MIM_CELLS)}; draw more capacitors instead")
     return value
 
 
@@ -211,17 +221,17 @@ def _filter(table, path):
     sink_diode = _gate(table, section, "sink_diode_w", "sink_diode_l", "nfet", path)
     sink_diode_fingers = _count(table, section, "sink_diode_fingers", path)
     sink = _gate(table, section, "sink_w", "sink_l", "nfet", path)
-    replica = _gate(table, section, "replica_w", "replica_l", "pfet", path)
-    replica_fingers = _count(table, section, "replica_fingers", path)
+    replicas = _count(table, section, "replicas", path)
     element = _gate(table, section, "element_w", "element_l", "pfet", path)
     elements = _count(table, section, "elements", path)
     switch = _gate(table, section, "switch_w", "switch_l", "pfet", path)
     switch_fingers = _count(table, section, "switch_fingers", path)
     capacitor_w = _mim_side(table, section, "capacitor_w", path)
     capacitor_l = _mim_side(table, section, "capacitor_l", path)
-    capacitors = _count(table, section, "capacitors", path)
-    return Filter(*tap, *sink_diode, sink_diode_fingers, *sink, *replica, replica_fingers, *element, elements,
-                  *switch, switch_fingers, capacitor_w, capacitor_l, capacitors)
+    capacitors_m3_1 = _count(table, section, "capacitors_m3_1", path)
+    capacitors_m3_2 = _count(table, section, "capacitors_m3_2", path)
+    return Filter(*tap, *sink_diode, sink_diode_fingers, *sink, replicas, *element, elements, *switch,
+                  switch_fingers, capacitor_w, capacitor_l, capacitors_m3_1, capacitors_m3_2)
 
 
 def _logic(table, path):

@@ -34,7 +34,7 @@ decoupling_l = 20
 decouplings = 2
 
 # Tap and nfet_01v8 sink that bias the pseudo-resistor of the VGF filter, its replica and elements,
-# the FAST_START switch and the cap_mim_m3_1 capacitors
+# the FAST_START switch and the cap_mim_m3_1 and cap_mim_m3_2 capacitors
 [filter]
 tap_w = 0.42              # um
 tap_l = 15                # um
@@ -43,9 +43,7 @@ sink_diode_l = 4          # um
 sink_diode_fingers = 1
 sink_w = 0.42             # um
 sink_l = 18               # um
-replica_w = 5             # per finger, um
-replica_l = 1             # um
-replica_fingers = 4
+replicas = 4
 element_w = 0.42          # um
 element_l = 15            # um
 elements = 2
@@ -54,7 +52,8 @@ switch_l = 0.5            # um
 switch_fingers = 1
 capacitor_w = 25          # um
 capacitor_l = 25          # um
-capacitors = 4
+capacitors_m3_1 = 4
+capacitors_m3_2 = 4
 
 # Decoder gates and the FAST_START inverter
 [logic]
