@@ -176,7 +176,7 @@ def edited(section, **values):
 @pytest.mark.parametrize("section, values", [
     ("filter", {"tap_w": 0.42, "tap_l": 18.0}),
     ("filter", {"sink_w": 0.42, "sink_l": 18.0}),
-    ("filter", {"element_w": 0.5, "element_l": 20.0}),
+    ("filter", {"element_w": 0.5, "last_element_w": 0.5, "element_l": 20.0}),
     ("logic", {"nfet_w": 0.42, "nfet_l": 0.15}),
     ("bias_branch", {"mirror_l": 20.0, "extra_segment_l": 0.5}),
     ("filter", {"capacitor_w": 2.0, "capacitor_l": 2.0}),
@@ -196,6 +196,7 @@ def test_limits_themselves_pass(section, values):
     ("filter", {"sink_w": 0.42, "sink_l": 18.01}, "filter.sink_l", "ss models of nfet_01v8"),
     ("filter", {"element_w": 0.49, "element_l": 20.0}, "filter.element_l", "below 0.5 um"),
     ("logic", {"nfet_w": 0.41}, "logic.nfet_w", "0.42 um minimum of nfet_01v8"),
+    ("filter", {"last_element_w": 0.41}, "filter.last_element_w", "0.42 um minimum of pfet_01v8"),
     ("driver", {"pfet_l": 0.149}, "driver.pfet_l", "0.15 um minimum of pfet_01v8"),
     ("bias_branch", {"mirror_l": 20.01}, "bias_branch.mirror_l", "pfet_01v8 bins end"),
     ("bias_branch", {"extra_segment_l": 0.49}, "bias_branch.extra_segment_l", "0.5 um minimum"),
@@ -360,11 +361,11 @@ def test_every_diffusion_on_vgf_is_in_the_reference_well():
     devices = block.devices(load(SIZES))
     on_vgf = sorted(device.name for device in devices
                     if device.kind in ("nfet", "pfet") and "VGF" in (device.pins["d"], device.pins["s"]))
-    assert on_vgf == ["MPE15", "MPS"]
+    assert on_vgf == ["MPE3", "MPS"]
     assert vgf_junction_misses(devices) == []
 
 
-@pytest.mark.parametrize("name, kind, body", [("MPS", "nfet", "VSS"), ("MPE15", "pfet", "VDD")])
+@pytest.mark.parametrize("name, kind, body", [("MPS", "nfet", "VSS"), ("MPE3", "pfet", "VDD")])
 def test_a_junction_on_vgf_facing_a_rail_is_caught(name, kind, body):
     devices = [dataclasses.replace(device, kind=kind, pins={**device.pins, "b": body}) if device.name == name
                else device for device in block.devices(load(SIZES))]
@@ -376,8 +377,9 @@ def replica_misses(devices):
     """The replica must be single pfets from IREF to VPB, each of exactly the size of the filter elements"""
     gated = [device for device in devices if device.kind == "pfet" and device.pins["g"] == "VPB"]
     replicas = [device for device in gated if device.pins["d"] == "VPB"]
+    # The element on VGF is narrower on purpose, so the others set the size
     element_sizes = {(device.params["w"], device.params["l"], device.params["nf"])
-                     for device in gated if device.pins["d"] != "VPB"}
+                     for device in gated if device.pins["d"] not in ("VPB", "VGF")}
     if not replicas or len(element_sizes) != 1:
         return [f"{len(replicas)} replica devices and {len(element_sizes)} element sizes, not one or more and one"]
     w, l, fingers = element_sizes.pop()
@@ -396,7 +398,7 @@ def test_replica_is_single_devices_of_the_element_size():
     sizes = load(SIZES)
     devices = block.devices(sizes)
     replicas = [device for device in devices if device.kind == "pfet" and device.pins["d"] == device.pins["g"] == "VPB"]
-    assert len(replicas) == sizes.filter.replicas == 64
+    assert len(replicas) == sizes.filter.replicas == 128
     assert replica_misses(devices) == []
 
 
@@ -409,6 +411,16 @@ def test_a_replica_device_of_another_size_is_caught(params, miss):
     devices = [dataclasses.replace(device, params={**device.params, **params}) if device.name == "MPR17" else device
                for device in block.devices(load(SIZES))]
     assert replica_misses(devices) == [miss]
+
+
+def test_only_the_element_on_vgf_is_narrow():
+    sizes = load(SIZES)
+    elements = {device.name: device for device in block.devices(sizes)
+                if device.kind == "pfet" and device.pins["g"] == "VPB" and device.pins["d"] != "VPB"}
+    assert len(elements) == sizes.filter.elements == 4
+    on_vgf = [device for device in elements.values() if device.pins["d"] == "VGF"]
+    assert [device.params["w"] for device in on_vgf] == [sizes.filter.last_element_w]
+    assert {device.params["w"] for device in elements.values() if device.pins["d"] != "VGF"} == {sizes.filter.element_w}
 
 
 def test_a_replica_on_another_source_is_caught():

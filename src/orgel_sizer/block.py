@@ -20,9 +20,9 @@ HAND_SIZES = {
     # The replica and the elements share one size, so that the element current stays a fixed fraction of the
     # replica current at every temperature. The tap has the length of the PMOS mirror that it copies.
     "filter": {"tap_w": 0.5, "tap_l": 20.0, "sink_diode_w": 10.0, "sink_diode_l": 4.0, "sink_diode_fingers": 32,
-               "sink_w": 1.0, "sink_l": 16.0, "replicas": 64, "element_w": 1.0, "element_l": 4.0, "elements": 16,
-               "switch_w": 2.0, "switch_l": 0.15, "switch_fingers": 1, "capacitor_w": 30.0, "capacitor_l": 30.0,
-               "capacitors_m3_1": 10, "capacitors_m3_2": 10},
+               "sink_w": 1.0, "sink_l": 16.0, "replicas": 128, "element_w": 1.0, "element_l": 4.0, "elements": 4,
+               "last_element_w": 0.42, "switch_w": 1.0, "switch_l": 0.15, "switch_fingers": 2, "capacitor_w": 30.0,
+               "capacitor_l": 30.0, "capacitors_m3_1": 16, "capacitors_m3_2": 16},
     "logic": {"nfet_w": 0.42, "nfet_l": 0.15, "pfet_w": 0.84, "pfet_l": 0.15},
     "driver": {"pfet_w": 1.0, "pfet_l": 0.15, "nfet_w": 0.42, "nfet_l": 2.0},
 }
@@ -165,8 +165,11 @@ def filter_and_switch(sizes):
     # element's resistance follows the ratio of element to replica.
     replica = [pfet(f"MPR{i}", "VPB", "VPB", "IREF", "IREF", f.element_w, f.element_l) for i in range(f.replicas)]
     replica.append(nfet("MNS", "VPB", "NT", "VSS", "VSS", f.sink_w, f.sink_l))
+    # The element on VGF is narrow, because at 85 C the zero-bias conductance of the drains on VGF sets the
+    # filter's resistance, and it grows with the drain's perimeter.
     nodes = ["IREF"] + [f"FE{i}" for i in range(1, f.elements)] + ["VGF"]
-    elements = [pfet(f"MPE{i}", nodes[i + 1], "VPB", nodes[i], "IREF", f.element_w, f.element_l)
+    widths = [f.element_w] * (f.elements - 1) + [f.last_element_w]
+    elements = [pfet(f"MPE{i}", nodes[i + 1], "VPB", nodes[i], "IREF", widths[i], f.element_l)
                 for i in range(f.elements)][::-1]
     switch = [pfet("MPS", "VGF", "FSB", "IREF", "IREF", f.switch_w, f.switch_l, f.switch_fingers)]
     switch += inverter("IFS", "FAST_START", "FSB", "VDD", (logic.pfet_w, logic.pfet_l), (logic.nfet_w, logic.nfet_l))

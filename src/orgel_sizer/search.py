@@ -454,12 +454,13 @@ HAND_NOTES = {
                "# gate VPB of its series pfet_01v8 elements, the FAST_START switch, and the cap_mim_m3_1 and",
                "# cap_mim_m3_2 capacitors stacked above the array. The replica is a row of separate diode-connected",
                "# pfet_01v8 from IREF to VPB, each of exactly the element's width and length with one finger, so that",
-               "# the element's resistance follows the ratio of one element to the replica count."],
+               "# the element's resistance follows the ratio of one element to the replica count. The element on",
+               "# VGF is narrower, to keep the junction of its drain small."],
     "logic": ["# Decoder gates and the FAST_START inverter"],
     "driver": ["# The fourteen cascode-gate drivers on VC"],
 }
 PER_FINGER = {("bias_branch", "mirror_w"), ("filter", "sink_diode_w"), ("filter", "switch_w")}
-FIELD_NOTES = {("filter", "replicas"): "of the element's size"}
+FIELD_NOTES = {("filter", "replicas"): "of the element's size", ("filter", "last_element_w"): "um, the element on VGF"}
 
 
 def _hand_sections():

@@ -84,6 +84,7 @@ class Filter:
     element_w: float
     element_l: float
     elements: int
+    last_element_w: float       # the element on VGF, of the elements' length
     switch_w: float             # per finger, um
     switch_l: float
     switch_fingers: int
@@ -224,13 +225,14 @@ def _filter(table, path):
     replicas = _count(table, section, "replicas", path)
     element = _gate(table, section, "element_w", "element_l", "pfet", path)
     elements = _count(table, section, "elements", path)
+    last_element_w, _ = _gate(table, section, "last_element_w", "element_l", "pfet", path)
     switch = _gate(table, section, "switch_w", "switch_l", "pfet", path)
     switch_fingers = _count(table, section, "switch_fingers", path)
     capacitor_w = _mim_side(table, section, "capacitor_w", path)
     capacitor_l = _mim_side(table, section, "capacitor_l", path)
     capacitors_m3_1 = _count(table, section, "capacitors_m3_1", path)
     capacitors_m3_2 = _count(table, section, "capacitors_m3_2", path)
-    return Filter(*tap, *sink_diode, sink_diode_fingers, *sink, replicas, *element, elements, *switch,
+    return Filter(*tap, *sink_diode, sink_diode_fingers, *sink, replicas, *element, elements, last_element_w, *switch,
                   switch_fingers, capacitor_w, capacitor_l, capacitors_m3_1, capacitors_m3_2)
 
 

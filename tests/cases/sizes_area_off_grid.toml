@@ -47,6 +47,7 @@ replicas = 4
 element_w = 0.42          # um
 element_l = 15            # um
 elements = 2
+last_element_w = 0.42
 switch_w = 4              # per finger, um
 switch_l = 0.5            # um
 switch_fingers = 1

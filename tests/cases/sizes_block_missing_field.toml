@@ -57,6 +57,7 @@ sink_l = 18               # um
 replicas = 4
 element_w = 0.42          # um
 elements = 2
+last_element_w = 0.42
 switch_w = 4              # per finger, um
 switch_l = 0.5            # um
 switch_fingers = 1
