@@ -10,9 +10,9 @@ At present the project contains dac_core, which holds the eight steered units an
 characterisation steps of the sizer (gm/ID tables, matching and noise fits, resistor runs), the sizing and
 verification steps ("Sizing the dac_core units"), which set the sizes of dac_core, and the schematic of the whole
 block ("The ambient DAC") with its decoder, cascode drivers, VC branch, gate-line filter and FAST_START switch.
-The whole block has its dc and compliance benches, held by sign-off on the schematic netlist. The settling,
-noise, temperature-step and power-up benches and the layout of the whole block are not built yet. Each row below
-says which test or run exists and which is still waiting.
+The whole block has its dc, compliance, noise, settling, temperature-step and power-up benches, held by sign-off
+on the schematic netlist. The layout of the whole block is not built yet. Each row below says which test or run
+exists and which is still waiting.
 
 
 Findings of the first review
@@ -44,10 +44,11 @@ filter), at tt unless the row says otherwise.
        dump node. The supply-overhead stretch row is given up in exchange.
      - A code-step run of the whole DAC at schematic level that prints the shift of VGF (under 1 mV), and the
        settling bench judged against the DC current at the new code.
-     - Partly built. A first transient of the whole block's schematic netlist (code 0 to 7, 1 ns edges, OUT held
-       by a source, ss and -20 C) dipped VGF by 114 mV for about a microsecond while VC sagged. With two nfet
-       capacitors on VC (about 8 pF) VGF moved by at most 1.8 mV ("The ambient DAC", section "Trial runs of the
-       block"). The settling bench, judged against the DC current at the new code, is not built yet.
+     - Built on the schematic. A code-step run of the whole block (tests/cases/codestep.sp, 0 to 7 and back, OUT
+       held at 0.9 V) moved VGF by at most 0.35 mV over the five corners at -20 C and 85 C, and pytest runs it at tt,
+       27 C and ff, -20 C with a 1 mV bound. The settling bench judges every step against the DC current at the
+       new code, and its worst figure over the 15 points is 0.026 us (sf, -20 C) ("The ambient DAC", sections
+       "Benches" and "Rows at schematic level"). The extracted level waits for the layout.
    * - 2
      - The settling bench judges a step against its own last sample.
      - high
@@ -56,7 +57,12 @@ filter), at tt unless the row says otherwise.
      - The bench takes its target from an operating point at the new code in the same deck and measures settling
        against that DC current.
      - The settling bench, checked once against a fixed final value written into the deck.
-     - Not built yet. It needs the settling bench of the whole DAC.
+     - Built. benches/settling.sp takes each step's target from an operating point at the new code in the same
+       deck. tests/test_dynamic.py runs the deck on an ideal stand-in whose current approaches each code's DC
+       current with a known time constant, and the figure matches tau x ln(step / 0.5 LSB) within 2 % (20.40 us
+       and 19.60 us for the cases just past and just inside the row, with either the 0 to 7 or the 4 to 3 step
+       the slowest). A step that never reaches its band reads the whole 100 us window, and a cell whose current
+       falls with the code is judged like one whose current rises.
    * - 3
      - The cascode drivers invert the code.
      - high
@@ -77,10 +83,10 @@ filter), at tt unless the row says otherwise.
      - Every driver PMOS is placed in an n-well of its own tied to VC and is sized at ss and -20 C. The same step
        then took 1.9 us.
      - The settling bench at ss and -20 C.
-     - Partly built. Every driver PMOS of the block has its source and n-well on VC (pytest on the block's device
-       list). In a first transient at ss and -20 C (the run of finding 1, without the VC capacitors) a full-scale
-       step reached its final current less 0.5 LSB 0.58 us after the edge with the wells on VC and 2.3 us with
-       them on VDD. The settling bench at ss and -20 C is not built yet.
+     - Built on the schematic. Every driver PMOS of the block has its source and n-well on VC (pytest on the
+       block's device list). The settling bench read 0.0064 us at ss and -20 C and at most 0.026 us (sf, -20 C)
+       over the 15 points, against 20 us. In a first transient of the previous part, without the VC capacitors,
+       a full-scale step took 0.58 us with the wells on VC and 2.3 us with them on VDD.
    * - 5
      - The settling bench measures integration artefacts and an unstable load.
      - medium
@@ -91,7 +97,13 @@ filter), at tt unless the row says otherwise.
        0.44 V and 0.93 V.
      - One comparison of the settling figure with a second integration method, and a run that prints the lowest
        OUT during each step.
-     - Not built yet. It needs the settling bench and the virtual-ground model of the load.
+     - Built. Every transient bench uses method=gear, and the settling bench's load is the plan's model with
+       2 pF across the 1 MOhm feedback resistor. The bench prints the least OUT in each step's window, 0.554 V
+       on the 0 to 7 step (tt, 27 C) and 0.85 V to 0.90 V on the others. pytest compares the settling figure of
+       the block at tt and 27 C with a run at half the time step and trtol 1 instead of 7 (9.4 ns against 7.8 ns,
+       within the test's 25 %). A copy of the bench with method=trap read 100 us on the 0 to 7 step (never inside
+       0.5 LSB in its window) and 16.1 us on 7 to 0 at tt and 27 C, against 9.4 ns and 3 ns with gear, so the
+       ringing of the finding is still there with trapezoidal integration.
    * - 6
      - ngspice gives the body of res_xhigh_po no thermal noise.
      - high
@@ -100,7 +112,9 @@ filter), at tt unless the row says otherwise.
      - The units are degenerated with res_high_po, whose model carries the full 4kT/R.
      - A .noise run of a single res_high_po compared with 4kT/R, and a note on res_xhigh_po in the list of known
        model limits.
-     - Built. ``orgel-sizer noise`` holds a lone res_high_po (0.35 x 160 um) against 4kT/R at every corner and
+     - Built. The units and every resistor of the block are res_high_po, and the noise bench's list of sources
+       shows each resistor body with its thermal noise (the unit resistors give 73 pA of the 117 pA at ff and
+       85 C). ``orgel-sizer noise`` holds a lone res_high_po (0.35 x 160 um) against 4kT/R at every corner and
        temperature and reads 0.9999997 of it each time. A res_xhigh_po of the same size at tt, 27 C reads
        1.896e-4 of 4kT/R, which is the share of its two heads, so its body makes no noise. Both runs and the
        note are in "Characterisation of the kit" (sections Resistors and Model limits seen here).
@@ -136,8 +150,12 @@ filter), at tt unless the row says otherwise.
        the benches' gmin of 1e-15 S, and +0.00053 %, +0.00283 % and -0.00056 % with ngspice's default of 1e-12 S
        (``signoff sim ... dc --schematic --samples 0 --at temp=85`` at each corner). A copy of the netlist whose
        switch was an nfet with its drain on VGF read -14.1 % at 1e-15 S and -45.5 % at 1e-12 S at tt and 85 C.
-       The filter's R and C are not yet chosen from the noise and leakage inequalities, and the power-up run with
-       and without FAST_START is not built yet.
+       This part chose R and C from the noise and temperature-step bounds together (four elements biased from a
+       replica of 128 element-sized devices, 162 to 290 GOhm below 85 C, with 59 to 72 pF on VGF), and
+       the dc bench at 85 C on the new netlist moved by at most 0.0002 % (ff) between the two gmin values. The
+       power-up bench reads within -0.0075 % to +0.0034 % at all 15 points with FAST_START, and a copy with FAST_START
+       low read -99.99 % at 1.3 ms and stayed outside 3 % for 16 s to more than 600 s. At 85 C the filter's
+       resistance is set by the junctions of the chain and on VGF, 96 to 98 GOhm, which finding 22 below treats.
    * - 9
      - DNL does not catch the half-width MSB fault.
      - medium
@@ -192,7 +210,11 @@ circuit at 30 C and VGF held at its 10 C value, I(OUT) reads 8.425 uA against 8.
 of +5.3 %. A 1.07 mV step of VGF at 30 C moves I(OUT) by 32 nA, so the transconductance from VGF to the output is
 about 30 uS, lower than the 47 uS of the case because the units are degenerated more strongly. The case therefore
 holds for the start sizes, with +5.3 % instead of 9 %, against the 3 % limit. How long the error lasts depends on
-the filter, which does not exist yet, so the recovery has not been simulated.
+the filter, which did not exist then.
+
+Case 1 on the whole block. The tempstep bench holds VGF at its settled value for T + 20 K and for T - 20 K, where
+each lies inside -20 to 85 C, releases it at T and reads the gain 60 s later. The start error was 4.3 % to 6.5 %
+(VGF 12.7 mV to 15.0 mV away), and 60 s later the worst of the 15 points read -0.347 % (ss, 27 C, the step from 7 C).
 
 Case 2. ``make core-mismatch`` (40 samples of the schematic netlist at tt_mm, 27 C, seed 1) gave a sigma of
 0.351 % for one unit against the reference and 0.265 % for the full scale against 8 x IREF, with a mean of
@@ -215,9 +237,10 @@ sizer predicted a unit spread of 0.273 %, so eight units over one plain referenc
 taken from 40 samples (about +/-22 % at two standard errors). ``make mc`` with 200 samples (seeds 101 to 300) gave a
 sigma of 0.279 % and a mean of +0.005 %, 4 % below the prediction, with the worst sample at -0.885 % (seed 141).
 
-Cases 3 and 4 concern FAST_START and the power-up bench. The switch exists in the whole block, and a trial
-operating point put its on-resistance at most at 1.13 MOhm (sf, -20 C). The power-up bench was not built, so
-neither case was simulated.
+Cases 3 and 4 on the whole block. The power-up bench starts every node at 0 V, holds OUT at 0 V until 0.2 ms and
+FAST_START high until 1.2 ms. With the switch (at most 1.13 MOhm, sf, -20 C) the gain at 1.3 ms lay within
+-0.0075 % to +0.0034 % at all 15 points. A copy with FAST_START tied low read -99.99 % at 1.3 ms, with VGF at 0.15 V
+to 0.16 V, so a switch that never closes fails the row by a wide margin.
 
 .. list-table::
    :header-rows: 1
@@ -243,11 +266,12 @@ neither case was simulated.
        Add a bench that starts VGF at its value for another temperature and checks how the gain recovers.
      - The binding row temperature_step (gain within 3 % 60 s after a 20 K step, VGF starting at its value for
        the old temperature) at 5 corners and 3 temperatures.
-     - Partly built. The filter element is a chain of sixteen 1/4 um pfets whose gate comes from a replica of
-       the same length on about 50 pA derived from IREF. In trial operating points its resistance ran from
-       51 GOhm to 186 GOhm over the 15 points, a factor of 3.6 where a fixed gate gives about 400 ("The ambient
-       DAC", section "Filter bias"). The tempstep bench does not exist, and the row temperature_step is listed in
-       signoff/pending.
+     - Built on the schematic. The filter element is a chain of four pfets whose gate comes from a replica of
+       128 devices of exactly the element's size on 36 pA to 56 pA derived from IREF, so the chain's channel
+       resistance is about 4 x 128 x UT / I_bias. The filter bench read 162 to 290 GOhm from -20 C to 27 C (time
+       constant 9.6 s to 21 s) and 96 to 98 GOhm at 85 C, where the junctions take over. Sign-off
+       holds temperature_step on the schematic at every corner and temperature (worst -0.347 % (ss, 27 C, the step from 7 C)). The
+       extracted level stays in signoff/pending.
    * - 2
      - Gain error leaves out mismatch.
      - high
@@ -275,8 +299,9 @@ neither case was simulated.
        has left that range, and bench that order.
      - The binding row power_up, whose bench releases OUT to 0.9 V only at 0.2 ms and holds FAST_START until
        1.2 ms. The port table of the plan now states the order.
-     - Not built yet. FAST_START and its switch exist in the whole block, but the powerup bench does not, and
-       the row power_up is listed in signoff/pending.
+     - Built on the schematic. The powerup bench brings OUT to 0.9 V at 0.2 ms and lowers FAST_START at 1.2 ms,
+       and sign-off holds power_up at every corner and temperature (within -0.0075 % to +0.0034 %). The port table of
+       "The ambient DAC" states the order. The extracted level stays in signoff/pending.
    * - 4
      - No bench ever raises FAST_START, so a switch that is too weak or never closes passes sign-off.
      - high
@@ -286,9 +311,10 @@ neither case was simulated.
      - A power-up bench at all 15 corner and temperature points that starts VGF at 0 V, holds FAST_START high for
        1 ms and requires the full scale within 3 % afterwards.
      - The binding row power_up at 5 corners and 3 temperatures, starting with VGF and OUT at 0 V.
-     - Partly built. The switch is a 2/0.15 um pfet in the IREF well, gated from an inverter of FAST_START on VDD,
-       and a trial operating point put its on-resistance at most at 1.13 MOhm (sf, -20 C). No bench raises
-       FAST_START yet, and the row power_up is listed in signoff/pending.
+     - Built on the schematic. The switch is a 2/0.15 um pfet in the IREF well, gated from an inverter of
+       FAST_START on VDD, with at most 1.13 MOhm (sf, -20 C). The powerup bench raises FAST_START from VGF at 0 V
+       at all 15 points. With FAST_START tied low the same bench read -99.99 % at 1.3 ms (tt, ss at 27 C and
+       -20 C).
    * - 5
      - Each unit is limited to one via to OUT only so that a planted fault is caught.
      - high
@@ -407,8 +433,82 @@ branch of finding 20, which belongs to the whole block.
      - The compliance bench of the whole block with its own VC branch at all 15 points, and the sizer's printed
        VC window.
      - Built on the schematic. VC comes from a replica branch (a half-scale replica unit on 9/10 of a mirrored
-       replica current, 20 segments of 20 um of extra res_high_po, and a copy of the unit cascode as the diode).
-       It put VC between 0.885 V (ff, 85 C) and 1.050 V (ss, -20 C), and the compliance bench of the whole block
-       read at most 0.679 % (ss, 85 C) over all 15 points on the schematic netlist, held by sign-off. The sizer's
+       replica current, 28 segments of 20 um of extra res_high_po, and a copy of the unit cascode as the diode).
+       It puts VC between 0.965 V (ff, 85 C) and 1.140 V (ss, -20 C), and the compliance bench of the whole block read at most 0.734 % (ss, 85 C)
+       over all 15 points on the schematic netlist, held by sign-off. The previous part's 20 segments gave
+       0.679 %, and the 65 mV more VC that the noise row wanted (finding 21) cost the difference. The sizer's
        window of a fixed VC (1.06 V to 1.15 V) does not apply to a VC that tracks the units. The extracted level
        of the compliance row stays in signoff/pending until the whole block is laid out.
+
+
+Findings of the filter design
+=============================
+
+The four findings below came up while the filter, the VC branch and the benches of the whole block were designed
+in trial runs of hand-edited copies of the netlist. None changes the plan's architecture, and no limit was
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 25 20 15 15
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - In the project
+   * - 21
+     - Noise of the VC branch reaches the output through VGF.
+     - high
+     - With the filter of the previous part the noise bench read 404 pA at tt and 27 C, of which the PMOS mirror
+       of the VC branch gave 254 pA (MPC) and 241 pA (MPB), and 94 pA with VGF held by a 1 uF capacitor. VC noise
+       (about 110 uV over the band) reached VGF through the gate capacitance of the two replicas, whose gates were
+       on VGF, and through the main devices' gate-drain capacitance, because every unit's drain follows VC through
+       its cascode (130 fF a main device at ff, 27 C, with 0.15 V across it).
+     - Replicas of the VC branch on IREF, VC raised by about 65 mV (42 fF), twenty MIM capacitors on VGF, and a
+       PMOS mirror of long fingers (0.5/20 um) with low transconductance.
+     - The noise row at all 15 points, and ``orgel-sizer noise-budget`` at the worst point.
+     - Built on the schematic. The noise row's worst point is 111.4 pA at ff and 85 C, and the VC branch gives about 8 % of
+       its power ("The ambient DAC", section "Noise").
+   * - 22
+     - At 85 C the junctions on VGF set the filter's resistance, and ngspice gives them no noise.
+     - high
+     - A junction at zero bias conducts Is / (n UT). In the kit's pfet model that conductance grows about 240
+       times from 27 C to 85 C, and at 85 C the junctions of the chain's inner nodes and of the two drains on VGF
+       (the element's and the switch's) to the IREF well set the filter's resistance. A chain of sixteen elements
+       with a one-finger switch read 28.5 GOhm at ff and 85 C against a channel of about 0.76 TOhm. BSIM4's
+       junction diodes in ngspice carry no noise source, so the noise bench counts none of it. A copy of the noise
+       bench with a noise-only current of 4kT / 28.5 GOhm from VGF to IREF read 203 pA at ff and 85 C.
+     - Four elements instead of sixteen (fewer inner nodes), a 0.42 um element on VGF, a two-finger switch with a
+       shared drain, and 32 MIM capacitors instead of 20. The filter then reads 96 GOhm to 98 GOhm at 85 C.
+     - The noise row in the sign-off simulation, which does not see it, and the estimate run, repeated on the
+       final netlist with the filter bench's 96.2 GOhm.
+     - Built as far as the schematic shows. The estimate run read 127.5 pA at ff and 85 C against the row's 150 pA
+       (111.4 pA without the junction's noise). The share falls with the capacitance on VGF and the square root
+       of the junctions' resistance, so the layout must keep the MIM capacitance and the drains on VGF as drawn
+       here. The estimate stands in "The ambient DAC" (section "Junctions on VGF at 85 C") and in the row's line
+       of signoff/pending.
+   * - 23
+     - A replica of another width does not set the element's current.
+     - medium
+     - The kit bins pfet_01v8 by width. At the same gate voltage a 16 um wide pfet carried 26 times less current
+       per micrometre than a 1 um one (tt), and a 16-finger device of 1 um fingers differed from sixteen single
+       devices by 6 % at ss and ff. The previous part's replica of 16 x 10/4 um gave the chain 51 GOhm to
+       186 GOhm where the ratio gives 1.3 TOhm.
+     - The replica is 128 separate devices of exactly the element's size.
+     - A pytest case on the block's device list that fails on a copy with one replica device of another width.
+     - Built. Below 85 C the filter bench reads 162 GOhm to 290 GOhm, between 0.77 and 0.96 of the channel's
+       4 x 128 x UT / I_bias, the rest being the junctions and the narrow element on VGF.
+   * - 24
+     - The sign-off command's ngspice skips the models' parameter check.
+     - medium
+     - The sign-off run's .spiceinit sets ng_nomodcheck. The previous part's 1/16 um filter tap, a pfet of the
+       1 um bin with L of 8 um or more, stops BSIM4's check at ss (Pclm = -0.0088), so our own runs of the dc
+       bench at ss failed while sign-off ran it without a word.
+     - The sizes reader refuses a pfet from 1.0 um up to 1.04 um of width longer than 5.5 um, the band where a grid
+       of single pfets at ss failed the check (and any device narrower than 0.5 um longer than 18 um), and our
+       own runner keeps the check on.
+     - A sizes case just past each limit.
+     - Built. No device of the block fails the check at any corner.

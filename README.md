@@ -9,8 +9,8 @@ The project holds the whole block, `ambient_dac`, as an xschem schematic and sym
 which also has its layout: Magic draws the devices, klayout.db places and wires them), the thermometer decoder,
 the fourteen cascode-gate drivers, the branch that derives the cascode bias VC from IREF, and the VGF filter with
 its fast-start switch. The sizes of the parts outside dac_core were chosen in trial runs of the block and sit in
-their own sections of sizes.toml, and the search does not size them yet. The block's dc and compliance benches
-are in `benches/`. The sizer characterises the kit in ngspice (gm/ID tables, Pelgrom models, noise fits and
+their own sections of sizes.toml, and the search does not size them yet. The block's dc, compliance, noise,
+settling, temperature-step and power-up benches, and a filter bench for the design note, are in `benches/`. The sizer characterises the kit in ngspice (gm/ID tables, Pelgrom models, noise fits and
 resistor runs, described in "Characterisation of the kit"), sizes the units, cascodes and degeneration from
 `specs/ambient_dac.toml`, and holds every prediction against ngspice ("Sizing the dac_core units"). The design
 notes are in `doc/`, the block's in "The ambient DAC".
@@ -72,6 +72,10 @@ signoff's own samples do. It prints the worst DNL, INL and gain error with their
 samples outside the rows dnl, inl and gain_error_mc, the mean and sigma of the gain error, and writes
 `build/mc/samples.csv`. A sample whose run fails fails the command. It is not part of `make test`.
 
+`.venv/bin/orgel-sizer noise-budget --corner ff --temp 85` runs the noise bench on the block's netlist at one
+corner of the locked table, with ngspice's list of every noise source, and prints the bench's figure, the sum of
+the listed sources and the largest groups of instances. It fails when the listing is missing or garbled.
+
 `.venv/bin/orgel-sizer cuts` counts the via cuts at every level of every current path of the built GDS and fails
 where a level holds fewer than two. `.venv/bin/orgel-sizer coverage` prints the share of each branch's main
 channel under met1, met2 and met3 and fails where the most and least covered branch of one level lie more than
@@ -116,7 +120,7 @@ The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`). Simulations load
 |---|---|
 | src/orgel_sizer/ | the tool: characterisation and fits, table reader, specification and sizes readers, unit model, search, verify, schematic writer, layout writer, checks |
 | specs/ | ambient_dac.toml, the sizer's input |
-| benches/ | the ngspice bench decks of ambient_dac (dc, compliance) |
+| benches/ | the ngspice bench decks of ambient_dac (dc, compliance, noise, settling, tempstep, powerup, filter) |
 | design/ambient_dac/ | sizes.toml written by the sizer, with its predictions, and the generated xschem schematics and symbols of dac_core and ambient_dac |
 | signoff/ | ambient_dac.toml, the locked ambient_dac.limits.toml, pending |
 | doc/ | design notes (the area estimate among them), the design review table, and the generated plots in doc/figures |
