@@ -200,7 +200,8 @@ The four dynamic benches follow the table of benches in the plan. Every one hold
    * - tempstep
      - Code 7, OUT at 0.9 V. An operating point at T + 20 K and one at T - 20 K, where each lies inside -20 to
        85 C, give VGF's settled value there. A switch holds VGF at that value in the transient's operating point
-       at T and opens after 1 ns, and the transient runs 60 s.
+       at T and opens after 1 ns, and the transient runs 60 s. The bench prints nothing unless 10 mV on the
+       switch moves the output, so a cell without the net VGF fails.
      - gain_error_pct at 60 s, the larger of the two directions; start_error_pct and vgf_step_mv of the first
    * - powerup
      - Code 7, every node from 0 V (uic). VDD and the code inputs rise in 20 us, OUT is held at 0 V until 0.2 ms
@@ -810,9 +811,10 @@ The supply-overhead stretch row is missed at every point, as the plan expects, b
 OUT dump their current into VDD (7 uA at code 0) and the VC branch and its mirror add about 1 uA. The noise
 stretch row (80 pA) is missed at every point too, with 89 pA at the least noisy point.
 
-``make mc SAMPLES=200 SEED=101 JOBS=4`` of the previous part (filter and VC branch before this part) ran the dc
-bench in 200 samples with seeds 101 to 300. Its worst DNL was 0.0081 LSB, its worst INL 0.0094 LSB and its gain
-error had a sigma of 0.279 % against the sizer's 0.290 %. It has not been run on the present design.
+``make mc SAMPLES=200 SEED=101 JOBS=4`` ran the same dc bench on the same netlist in 200 samples with seeds 101
+to 300 (tt_mm, 27 C, gmin 1e-15 S, 4 min 41 s on four cores). The worst DNL was 0.0093 LSB (seed 148), the
+worst INL 0.0117 LSB (seed 293) and the worst gain error +0.938 % (seed 250), and no sample lay outside a row.
+The gain error had a mean of +0.027 % and a sigma of 0.293 %, 1 % above the sizer's 0.290 %.
 
 
 gmin and the gate line

@@ -231,11 +231,13 @@ cut check, so LVS alone would not have caught the single cut. The compact floorp
 the drops to OUT and DUMP and draws two cuts, one above the other, on the narrow landings of the routed paths.
 
 Case 2 on the whole block. Sign-off holds gain_error_mc on the schematic netlist in 40 samples (seeds 1 to 40 at
-tt, 27 C). The 40 gain errors ran from -0.363 % to +0.415 % with a mean of +0.037 % and a sigma of 0.215 %. The
-sizer predicted a unit spread of 0.273 %, so eight units over one plain reference unit spread by
-0.273 % x sqrt(1 + 1/8) = 0.290 %. The 40-sample sigma is 26 % below that, which is inside the spread of a sigma
-taken from 40 samples (about +/-22 % at two standard errors). ``make mc`` with 200 samples (seeds 101 to 300) gave a
-sigma of 0.279 % and a mean of +0.005 %, 4 % below the prediction, with the worst sample at -0.885 % (seed 141).
+tt, 27 C). On the netlist of this part the 40 gain errors ran from -0.568 % to +0.695 % with a mean of -0.022 % and
+a sigma of 0.318 %. The sizer predicted a unit spread of 0.273 %, so eight units over one plain reference unit
+spread by 0.273 % x sqrt(1 + 1/8) = 0.290 %. The 40-sample sigma is 10 % above that, inside the spread of a sigma
+taken from 40 samples (about +/-22 % at two standard errors). The netlist of the previous part gave 0.215 % with
+the same seeds, because the kit draws each instance's mismatch in netlist order. ``make mc`` with 200 samples
+(seeds 101 to 300) gave a sigma of 0.293 % and a mean of +0.027 %, 1 % above the prediction, with the worst sample
+at +0.938 % (seed 250).
 
 Cases 3 and 4 on the whole block. The power-up bench starts every node at 0 V, holds OUT at 0 V until 0.2 ms and
 FAST_START high until 1.2 ms. With the switch (at most 1.13 MOhm, sf, -20 C) the gain at 1.3 ms lay within
@@ -286,7 +288,7 @@ to 0.16 V, so a switch that never closes fails the row by a wide margin.
        allows 0.617 %. The sized unit spreads 0.273 % (0.265 % in 200 units in ngspice), so the nine-part
        reference, needed above 0.8 %, is not drawn. ``make core-mismatch`` on the sized core gave a full-scale
        sigma of 0.302 % and a worst sample of -0.858 % in 40. On the whole block's schematic netlist sign-off
-       holds gain_error_mc in its 40 samples (worst +0.415 %), and ``make mc`` read a sigma of 0.279 % in 200
+       holds gain_error_mc in its 40 samples (worst +0.695 %), and ``make mc`` read a sigma of 0.293 % in 200
        (case 2 above). Only the extracted level stays in signoff/pending, because the whole block is not laid
        out.
    * - 3
