@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from orgel_sizer import benches, noise_budget, schematic, spice
+from orgel_sizer import benches, montecarlo, noise_budget, schematic, spice
 from orgel_sizer.tools import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +12,7 @@ SETTLING = ROOT / "benches/settling.sp"
 NOISE = ROOT / "benches/noise.sp"
 CODESTEP = ROOT / "tests/cases/codestep.sp"
 OPTIONS = [".option gmin=1e-15"]
+LIMITS = ROOT / "signoff/ambient_dac.limits.toml"
 
 
 @pytest.fixture(scope="module")
@@ -78,10 +79,32 @@ def test_bench_without_its_noise_lines_cannot_be_listed(line):
         noise_budget.summary_deck(NOISE.read_text().replace(line, ""))
 
 
+# CORNERS OF THE LOCKED TABLE
+def test_corner_cards_carry_the_passives():
+    cards, vdd = montecarlo.corner_cards(LIMITS, "ff")
+    assert vdd == 1.89
+    assert any("parameters_res_low" in card for card in cards)
+    assert montecarlo.corner_entry(LIMITS, "sf")["res"] == "typ"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "ss"\nprocess = "ss"', 'name = "ss"\nprocess = "nokit"', "names process 'nokit'"),
+    ('name = "ss"\nprocess = "ss"\nvdd = 1.71', 'name = "ss"\nprocess = "ss"\nvdd = "low"', "no numeric vdd"),
+    ('name = "ss"', 'name = "slow"', "has no corner ss"),
+])
+def test_missing_or_garbled_corner_fails(tmp_path, old, new, message):
+    text = LIMITS.read_text()
+    assert text.count(old) == 1
+    table = tmp_path / "limits.toml"
+    table.write_text(text.replace(old, new))
+    with pytest.raises(ToolError, match=message):
+        montecarlo.corner_cards(table, "ss")
+
+
 # THE BLOCK IN THE KIT
 def test_noise_sources_add_up_to_the_bench_figure(tmp_path, block_cells):
     figure, total, devices = noise_budget.measure(block_cells, tmp_path, "tt", 27, ROOT / "signoff/ambient_dac.toml",
-                                                  ROOT / "signoff/ambient_dac.limits.toml", NOISE)
+                                                  LIMITS, NOISE)
     listed = math.sqrt(sum(value ** 2 for value in devices.values()))
     assert listed == pytest.approx(total, rel=1e-3)
     assert total * 1e12 == pytest.approx(figure, rel=1e-3)
@@ -106,7 +129,6 @@ def test_settling_holds_at_a_finer_time_step(tmp_path, block_cells):
 @pytest.mark.parametrize("corner, temp", [("tt", 27), ("ff", -20)])
 def test_code_step_moves_vgf_by_less_than_a_millivolt(tmp_path, block_cells, corner, temp):
     names = ("vgf_rise_mv", "vgf_fall_mv", "vgf_end_mv")
-    vdd = {"tt": 1.8, "ff": 1.89}[corner]
-    cards = spice.model_cards(corner) if corner == "tt" else spice.model_cards(corner, "low", "low")
+    cards, vdd = montecarlo.corner_cards(LIMITS, corner)
     found = benches.run(CODESTEP, block_cells, tmp_path, names, vdd=vdd, temp=temp, models=cards, options=OPTIONS)
     assert max(abs(found[name]) for name in names) < 1.0

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, mismatch, spice, tools
+from . import benches, kit, mismatch, spice, tools
 
 BENCH = "dc"
 CORNER = "tt"
@@ -102,15 +102,33 @@ def limits(limits_path):
     return result
 
 
+def corner_entry(limits_path, name):
+    """One corner of the limits file as {process, vdd, temp, res, cap}, passives typ where the corner gives none"""
+    for entry in tools.read_toml(limits_path).get("corner", []):
+        if entry.get("name") != name:
+            continue
+        if entry.get("process") not in kit.CORNERS:
+            raise tools.ToolError(f"{limits_path}: corner {name} names process {entry.get('process')!r}, not one of "
+                                  f"{', '.join(kit.CORNERS)}")
+        try:
+            vdd, temp = float(entry["vdd"]), float(entry["temp"])
+        except (KeyError, TypeError, ValueError):
+            raise tools.ToolError(f"{limits_path}: corner {name} has no numeric vdd and temp") from None
+        return {"process": entry["process"], "vdd": vdd, "temp": temp, "res": entry.get("res", "typ"),
+                "cap": entry.get("cap", "typ")}
+    raise tools.ToolError(f"{limits_path} has no corner {name}")
+
+
 def corner(limits_path, name=CORNER):
     """(vdd, temp) of one corner of the limits file"""
-    for entry in tools.read_toml(limits_path).get("corner", []):
-        if entry.get("name") == name:
-            try:
-                return float(entry["vdd"]), float(entry["temp"])
-            except (KeyError, TypeError, ValueError):
-                raise tools.ToolError(f"{limits_path}: corner {name} has no numeric vdd and temp") from None
-    raise tools.ToolError(f"{limits_path} has no corner {name}")
+    entry = corner_entry(limits_path, name)
+    return entry["vdd"], entry["temp"]
+
+
+def corner_cards(limits_path, name):
+    """(models, vdd) of one corner of the limits file"""
+    entry = corner_entry(limits_path, name)
+    return spice.model_cards(entry["process"], entry["res"], entry["cap"]), entry["vdd"]
 
 
 # SUMMARY

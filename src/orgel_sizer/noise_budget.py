@@ -3,7 +3,7 @@ from pathlib import Path
 import math
 import re
 
-from . import benches, kit, montecarlo, spice, tools
+from . import benches, montecarlo, spice, tools
 
 BENCH = "noise"
 FIGURE = "in_rms_pa"
@@ -82,22 +82,10 @@ def groups(devices):
 
 
 # RUN
-def corner_cards(limits_path, name):
-    """(models, vdd) of one corner of the limits file"""
-    for entry in tools.read_toml(limits_path).get("corner", []):
-        if entry.get("name") == name:
-            process = entry.get("process")
-            if process not in kit.CORNERS:
-                raise tools.ToolError(f"{limits_path}: corner {name} names process {process!r}")
-            return (spice.model_cards(process, entry.get("res", "typ"), entry.get("cap", "typ")),
-                    float(entry["vdd"]))
-    raise tools.ToolError(f"{limits_path} has no corner {name}")
-
-
 def measure(cells, folder, corner, temp, config="signoff/ambient_dac.toml",
             limits_path="signoff/ambient_dac.limits.toml", bench=f"benches/{BENCH}.sp"):
     """The bench's figure and the listed sources of one run, at the configuration's gmin"""
-    models, vdd = corner_cards(limits_path, corner)
+    models, vdd = montecarlo.corner_cards(limits_path, corner)
     options = [f".option gmin={montecarlo.gmin(config)}"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
