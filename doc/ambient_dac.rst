@@ -54,13 +54,19 @@ Gate-line filter and FAST_START
 -------------------------------
 
 The filter element is a chain of four pfets in series from IREF to VGF, each in the n-well tied to IREF. Their
-gates sit on VPB, the common gate and drain of a replica made of 128 devices of exactly the element's size
-(1/4 um, one finger each) in parallel, with source and well on IREF. The replica carries a bias of 36 pA to
-56 pA, which comes from a tap of one 0.5/20 um finger on the PMOS mirror gate (one tenth of the mirror input
-current) and an NMOS mirror of 32 x 10/4 um into 1/16 um. Each element then conducts like one replica device at
-zero drain voltage, with a channel resistance of UT over 1/128 of the bias, so the chain's channel resistance is
-about 4 x 128 x UT / I_bias, 0.3 TOhm at tt and 27 C. The element on VGF is 0.42/4 um instead of 1/4 um, which
-keeps the junction of its drain, the part of the filter that conducts most at 85 C, small.
+gates sit on VPB, the common gate and drain of a replica made of 64 devices of exactly the element's size (1/4 um,
+one finger each) in parallel, with source and well on IREF. The replica carries a bias of 21 pA to 31 pA over the
+15 points (section "Resistance and time constant"), which comes from a tap of one 0.5/20 um finger on the PMOS
+mirror gate (one tenth of the mirror input current) and an NMOS mirror of eight 10/4 um fingers into eight 1/16 um
+in series. At -20 C and 27 C, where the channel sets the resistance, each 1/4 um element conducts like one replica
+device at zero drain voltage, with a channel resistance of UT over 1/64 of the bias, and the element on VGF, twice
+as wide, like two. The chain's channel resistance is then about 3.5 x 64 x UT / I_bias, 0.23 TOhm at tt and 27 C
+for the bias of 24.8 pA that the filter bench reads there, where the same bench reads 304 GOhm. At 85 C the
+junctions to the IREF well carry part of the conductance (section "Junctions on VGF at 85 C").
+
+The element on VGF is 2/4 um and shares its drain stripe on VGF with the switch, each device taking half of the
+stripe (ad 0.29 um2, pd 2.29 um). The junctions on VGF carry part of the filter's conductance at 85 C, and sharing
+the stripe cuts the conductance on VGF by 2.7 times (section "Capacitance and junctions on VGF").
 
 The replica is drawn as separate devices of the element's size, because the kit bins pfet_01v8 by width. A 16 um
 wide device carried 26 times less current per micrometre than a 1 um wide one at the same gate voltage (tt), and
@@ -68,15 +74,15 @@ one device of 16 fingers of 1 um still differed from sixteen single devices by 6
 of 16 x 10/4 um gave a chain of sixteen elements 51 GOhm to 186 GOhm instead of the 1.3 TOhm that the ratio
 predicts, with a spread of 3.6 times over the 15 points.
 
-The switch across the chain is one pfet of 2/0.15 um in two fingers of 1 um in the same well, with its gate on
-the output of an inverter of FAST_START on VDD. The two fingers share their drain on VGF. Every diffusion on VGF
-belongs to a pfet in the IREF well (the last filter element and the switch), so no junction on VGF faces a rail.
+The switch across the chain is one pfet finger of 2/0.15 um in the same well, with its gate on the output of an
+inverter of FAST_START on VDD. Every diffusion on VGF belongs to a pfet in the IREF well (the last filter element
+and the switch), so no junction on VGF faces a rail.
 
-Sixteen cap_mim_m3_1 and sixteen cap_mim_m3_2 of 30 x 30 um stack above the array. Each is 1.818 pF at tt and
-1.608 pF at ff, so the 32 give 58.2 pF at tt and 51.5 pF at ff. The main devices' gates add about 7.5 pF. The
-sizer prints 16.1 pF of gate capacitance (the gates' own Cgg), but each source follows its gate through the
-degeneration, so the gates present about half of it. The AC runs of the fourth review gave 65.6 pF in all at tt
-and 59.3 pF at ff and 85 C, and the filter bench reads the same (section "Resistance and time constant").
+Twenty cap_mim_m3_2 of 30 x 30 um lie over the block, and a cap_mim_m3_1 of 23 x 18 um over the inside of each VC
+capacitor's gate. With the main devices' gates VGF carries 45.4 pF at tt and 27 C and 41.5 pF at ff and 85 C
+(section "Resistance and time constant"), of which the gates give about 7.8 pF at ff and 85 C (section "Chosen
+floorplan"). The sizer prints 16.1 pF of gate capacitance (the gates' own Cgg), but each source follows its gate
+through the degeneration, so the gates present about half of it.
 
 
 Ports
@@ -90,7 +96,8 @@ IREF        in         1 uA reference, sourced into the pin. Inside the block th
 OUT         out        Sinks (code + 1) x IREF, compliant from 0.3 V to 1.5 V.
 B0, B1, B2  in         Binary code, 1.8 V CMOS, B2 the most significant bit.
 FAST_START  in         Closes the switch across the filter element while high. Held high from power-up until at
-                       least 1 ms after OUT is first inside 0.3 V to 1.5 V, and low in operation.
+                       least 1 ms after both IREF carries its current and OUT is inside 0.3 V to 1.5 V, and low
+                       in operation.
 VDD         supply     1.8 V. It also takes the dumped current of the units that are steered away from OUT.
 VSS         supply     Ground and substrate.
 ==========  =========  ===================================================================================
@@ -259,10 +266,10 @@ Two rows bound the filter's time constant tau = R C from both sides, and both wa
   temperature.
 
 A pseudo-resistor with a fixed gate spans about 400 times over -20 C to 85 C and cannot sit inside that window.
-The channel resistance of the replica-biased chain is 4 x 64 x UT / I_bias, and the bias stays within 21 pA to
-31 pA over the 15 points, so the channel resistance follows UT and the bias spread. The capacitance is the MIM
-capacitors and the main devices' gates (section "Gate-line filter and FAST_START"), and it is largest at ss with
-high passives.
+The channel resistance of the replica-biased chain is about 3.5 x 64 x UT / I_bias (section "Gate-line filter and
+FAST_START"), and the bias stays within 21 pA to 31 pA over the 15 points, so the channel resistance follows UT
+and the bias spread. The capacitance is the MIM capacitors and the main devices' gates (the same section), and it
+is largest at ss with high passives.
 
 Resistance and time constant
 ----------------------------
@@ -409,9 +416,10 @@ come from four commands of the tool: ``make study`` (``orgel-sizer study``, the 
 other rows where asked, on edited copies of the schematic netlist through ``signoff sim``), ``orgel-sizer area
 --block`` (the whole block from modelled cells through the floorplan code that will place the real ones),
 ``orgel-sizer gate-leak`` (the dc bench with a gate current drawn out of VGF) and ``orgel-sizer mim-field`` (the
-trial field of stacked capacitors, judged by ``signoff run``). The commit of every run is given beside its table. The
-sections "Power-up", "gmin and the gate line" and "Code steps and the VC branch" give runs of the schematic before
-this study, and only their rows (section "Rows at schematic level") were run again on the chosen floorplan.
+trial field of stacked capacitors, judged by ``signoff run``). The commit of every run is given beside its table.
+The sections "gmin and the gate line" and "Code steps and the VC branch", and the run with FAST_START tied low in
+section "Power-up", give runs of the schematic before this study, and only their rows (section "Rows at schematic
+level") were run again on the chosen floorplan.
 
 Where the capacitance on VGF can go
 -----------------------------------
@@ -576,20 +584,31 @@ against the 1 mV of finding 1.
 Power-up
 ========
 
-FAST_START closes the switch across the chain, so VGF follows the reference gate through at most 1.13 MOhm
-(sf, -20 C) and settles in well under 1 ms. The power-up bench starts every node at 0 V, holds OUT at 0 V until
-0.2 ms (so the main devices lose their drain voltage, as case 3 of the second review describes) and keeps
-FAST_START high until 1.2 ms. At 1.3 ms the gain error lay within -0.0075 % to +0.0034 % at all 15 points
-(section "Rows at schematic level").
+FAST_START closes the switch across the chain, so VGF charges from the reference gate through the switch and not
+through the filter. The switch's pfet has only V(IREF) as its source-gate voltage (0.73 V at sf and -20 C), so it
+charges VGF only once IREF carries its current, and at sf and -20 C it takes most of a millisecond. A copy of the
+power-up bench that prints V(VGF) - V(IREF), run by ``signoff sim`` on the schematic of commit c00ded3 at sf and
+-20 C with IREF from t = 0, found VGF 188 mV below the reference gate at 0.3 ms, 2.2 mV below at 0.8 ms and
+0.09 mV below at 1 ms.
 
-A copy of the bench with FAST_START tied low shows what the switch saves. At 1.3 ms VGF had reached only 0.15 V
-to 0.16 V and the output read -99.99 % (tt and ss, 27 C and -20 C). Run on for 600 s at tt, ss and ff and each
-temperature, the gain came within 3 % after 82 s to 116 s at 85 C, where the junctions on VGF make the filter
-fast, and after 248 s to 513 s at 27 C and -20 C. Without FAST_START the block therefore needs up to about
-9 minutes after power-up.
+The power-up bench starts every node at 0 V, feeds IREF its 1 uA from t = 0, holds OUT at 0 V until 0.2 ms (so
+the main devices lose their drain voltage, as case 3 of the second review describes) and keeps FAST_START high
+until 1.2 ms. Its gain error at 1.3 ms at the 15 points is in section "Rows at schematic level". It does not run
+a reference that arrives after the supply.
 
-The order at power-up is therefore to raise FAST_START with VDD, bring OUT into 0.3 V to 1.5 V, and release
-FAST_START no earlier than 1 ms later.
+On the schematic before the layout study, a copy of the bench with FAST_START tied low showed what the switch
+saves. At 1.3 ms VGF had reached only 0.15 V to 0.16 V and the output read -99.99 % (tt and ss, 27 C and -20 C).
+Run on for 600 s at tt, ss and ff and each temperature, the gain came within 3 % after 82 s to 116 s at 85 C,
+where the junctions on VGF make the filter fast, and after 248 s to 513 s at 27 C and -20 C. Without FAST_START
+the block therefore needs up to about 9 minutes after power-up.
+
+The order at power-up is therefore to raise FAST_START with VDD, bring IREF to its current and OUT into 0.3 V to
+1.5 V, and release FAST_START no earlier than 1 ms after the later of the two. A reference that arrives later
+leaves VGF short of the reference gate when FAST_START falls, and the gain then recovers only with the filter's
+time constant (11.4 s at sf and -20 C, section "Resistance and time constant"). In the same copy of the bench
+with IREF starting 0.4 ms after VDD, so that FAST_START fell 0.8 ms after it, the gain at 1.3 ms read -15.0 % at
+sf and -20 C (VGF 37 mV below the reference gate at 1.19 ms) and at most +0.004 % at the other four corners at
+-20 C. With IREF 0.2 ms late, so that FAST_START fell 1.0 ms after it, the gain read -1.01 % at sf and -20 C.
 
 
 gmin and the gate line
@@ -648,3 +667,5 @@ Open items
 - The area row rests on an estimate with 237.5 um2 to spare and no model of the block's wiring.
 - The gate current on VGF rests on BSIM4's tunnelling model with default coefficients, not on a measured density.
 - The coupling of the met4 plate at VGF to dac_core's met3 lines is unknown until extraction.
+- The power-up bench feeds IREF from t = 0, so no row runs a reference that arrives after the supply. The port
+  table counts FAST_START's hold from the later of IREF and OUT (section "Power-up").

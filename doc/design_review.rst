@@ -737,3 +737,18 @@ parts that follow, so a row whose covering run needs the built block says what s
      - Decided. The chosen outline is 158.99 x 124.30 um with 5 x 4 positions (32.2 pF at ff). Its strips are 4.5 um
        and 0.7 um wide, so no strip capacitors are drawn. A 20-position outline with the ten-finger bias would not
        fit the row, which is why the bias has eight fingers.
+
+
+Findings on the block note after the layout study
+=================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Finding
+     - Fix
+     - Run
+   * - The filter paragraph described the former schematic; FAST_START's hold ignored a late IREF.
+     - Rewritten from the netlist; the hold counts from the later of IREF and OUT.
+     - Power-up bench copy, sf, -20 C: IREF 0.4 ms late read -15.0 %.
