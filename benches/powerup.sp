@@ -1,7 +1,8 @@
 ambient_dac power-up bench: code 7 from all nodes at 0 V, FAST_START high until 1.2 ms
 
 * SUPPLY, REFERENCE AND OUTPUT
-* VDD rises in 20 us. OUT is held at 0 V and reaches 0.9 V at 0.2 ms, 1 ms before FAST_START falls.
+* VDD rises in 20 us and IREF carries 1 uA from t = 0. OUT is held at 0 V and reaches 0.9 V at 0.2 ms, 1 ms before
+* FAST_START falls.
 VDD vdd 0 pwl(0 0 20u {vdd})
 IREF vdd iref 1u
 VOUT hold 0 pwl(0 0 0.199m 0 0.2m 0.9)

@@ -189,8 +189,9 @@ def filter_and_switch(sizes):
     chain = ["VPB"] + [f"SN{i}" for i in range(1, f.sink_devices)] + ["VSS"]
     replica += [nfet(f"MNS{i}" if i else "MNS", chain[i], "NT", chain[i + 1], "VSS", f.sink_w, f.sink_l)
                 for i in range(f.sink_devices)]
-    # At 85 C the zero-bias conductance of the drains on VGF sets the filter's resistance, and it grows with the
-    # drains' area and perimeter. The element on VGF is therefore either narrow or shares its drain with the switch.
+    # At 85 C the zero-bias conductance of the drains on VGF carries part of the filter's conductance, and it grows
+    # with the drains' area and perimeter. The element on VGF is therefore either narrow or shares its drain with the
+    # switch.
     nodes = ["IREF"] + [f"FE{i}" for i in range(1, f.elements)] + ["VGF"]
     widths = [f.element_w] * (f.elements - 1) + [f.last_element_w]
     elements = [pfet(f"MPE{i}", nodes[i + 1], "VPB", nodes[i], "IREF", widths[i], f.element_l)
