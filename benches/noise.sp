@@ -25,7 +25,8 @@ IPROBE 0 xdut.vgf dc 0 ac 0
 * ngspice gives the BSIM4 junctions no noise, and at 85 C the junctions on VGF carry part of the filter's
 * conductance. The control section sets this resistor to 1/G of the conductance G measured on VGF. It lies across
 * a 0 V source, so it carries no DC current, and FJUNCTIONS copies its noise current 4kTG onto VGF without adding
-* any conductance there. Its name is the form ngspice gives a resistor inside a subcircuit, so that the noise budget lists it.
+* any conductance there. Its name is the form ngspice gives a resistor inside a subcircuit, so that the noise
+* budget lists it.
 * G holds the pseudo-resistor too, whose channel noise ngspice already models, so the added noise is an upper bound.
 R.vgf_junctions junctions 0 1
 VJUNCTIONS junctions 0 0

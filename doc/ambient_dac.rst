@@ -266,7 +266,7 @@ Two rows bound the filter's time constant tau = R C from both sides, and both wa
   temperature.
 
 A pseudo-resistor with a fixed gate spans about 400 times over -20 C to 85 C and cannot sit inside that window.
-The channel resistance of the replica-biased chain is about 3.5 x 64 x UT / I_bias (section "Gate-line filter and
+The channel resistance of the replica-biased chain follows UT / I_bias (section "Gate-line filter and
 FAST_START"), and the bias stays within 21 pA to 31 pA over the 15 points, so the channel resistance follows UT
 and the bias spread. The capacitance is the MIM capacitors and the main devices' gates (the same section), and it
 is largest at ss with high passives.
